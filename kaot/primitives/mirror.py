@@ -1,0 +1,75 @@
+"""1-D common-centroid current mirror (ccm_)."""
+
+from kaot.primitives.base import Primitive, um
+from kaot.primitives.row import Row, check_device, draw
+from kaot.tech.rules import RuleError
+
+
+def centroid_pattern(counts):
+    """Unit order of a symmetric 1-D array whose device centroids coincide.
+
+    Each half holds half of every device's units, spread evenly, and the one device
+    with an odd count (if any) takes the centre slot.
+    """
+    odd = [k for k, n in enumerate(counts) if n % 2]
+    if len(odd) > 1:
+        names = ", ".join(str(k) for k in odd)
+        raise RuleError(f"ratio: devices {names} have odd unit counts {[counts[k] for k in odd]}; "
+                        "a 1-D common-centroid row has one centre slot, so at most one device may be odd")
+    slots = []
+    for k, n in enumerate(counts):
+        half = n // 2
+        slots += [((i + 0.5) / half, k) for i in range(half)]
+    left = [k for _, k in sorted(slots)]
+    centre = [odd[0]] if odd else []
+    return left + centre + left[::-1]
+
+
+class Mirror(Primitive):
+    """Devices with a common gate and source, in the unit ratio given, with dummy units at both ends.
+
+    Every unit has an even number of fingers, so that it starts and ends on a source
+    column that it shares with its neighbour. Dummy units have gate, drain and source
+    on the source net.
+    """
+
+    def __init__(self, device, w, l, unit_fingers, ratio, dummies=1, drains=None):
+        check_device(device, w, l, unit_fingers)
+        if unit_fingers % 2:
+            raise RuleError(f"unit_fingers: {unit_fingers} must be even, so that units share source columns")
+        if len(ratio) < 2 or any((not isinstance(n, int)) or n < 1 for n in ratio):
+            raise RuleError(f"ratio: {ratio!r} must list at least two whole unit counts of 1 or more")
+        if dummies < 1:
+            raise RuleError(f"dummies: {dummies} must be at least 1 unit at each end")
+        drains = list(drains or [f"D{k}" for k in range(len(ratio))])
+        if len(drains) != len(ratio) or len(set(drains)) != len(drains) or set(drains) & {"G", "S", "B"}:
+            raise RuleError(f"drains: {drains!r} must name each device once, other than G, S and B")
+        self.device, self.w, self.l = device, w, l
+        self.unit_fingers, self.ratio, self.dummies, self.drains = unit_fingers, tuple(ratio), dummies, drains
+        self.pattern = centroid_pattern(list(ratio))
+        self.ports = tuple(drains) + ("G", "S", "B")
+        code = "".join(chr(ord("a") + k) for k in self.pattern)
+        self.cellname = f"ccm_{device[0]}_w{w}_l{l}_u{unit_fingers}_{code}_d{dummies}"
+
+    def units(self):
+        """Drain net of every unit from left to right, dummies as None."""
+        middle = [self.drains[k] for k in self.pattern]
+        return [None] * self.dummies + middle + [None] * self.dummies
+
+    def draw(self):
+        columns, gates = ["S"], []
+        for drain in self.units():
+            for finger in range(self.unit_fingers):
+                gates.append("G" if drain else "S")
+                columns.append((drain or "S") if finger % 2 == 0 else "S")
+        row = Row(self.device, self.w, self.l, columns, gates, up=tuple(["G"] + self.drains),
+                  order=["S", "G"] + self.drains)
+        return draw(row)
+
+    def devices(self):
+        model = f"sky130_fd_pr__{self.device} W={um(self.w)} L={um(self.l)}"
+        lines = []
+        for k, drain in enumerate(self.drains):
+            lines.append(f"XM{k} {drain} G S B {model} m={self.ratio[k] * self.unit_fingers}")
+        lines.append(f"XDUMMY S S S B {model} m={2 * self.dummies * self.unit_fingers}")
+        return lines

@@ -1,0 +1,81 @@
+"""Closed guard ring of tap with li1 and met1 straps (ring_)."""
+
+from laygo2.object.physical import Pin, Rect
+
+from kaot.primitives.base import Primitive
+from kaot.primitives.row import _cuts
+from kaot.tech import rules as r
+from kaot.tech.grids import TRACK
+
+KINDS = ("psub",)
+TAP = TRACK
+STRAP = 290
+
+
+class Ring(Primitive):
+    """A ring of tap, one track wide, around an inner box of width by height nm.
+
+    The inner box starts one track from the lower-left corner, so a template placed
+    there stays on the placement grid. The tap, li1 and met1 rings are each drawn as
+    four overlapping sides, which merge into one loop with one hole.
+    """
+
+    ports = ("B",)
+
+    def __init__(self, kind, width, height):
+        if kind not in KINDS:
+            raise r.RuleError(f"kind: {kind!r} is not one of {', '.join(KINDS)}")
+        for name, value in (("width", width), ("height", height)):
+            if value <= 0 or value % TRACK:
+                raise r.RuleError(f"{name}: {value} nm must be a positive whole number of {TRACK} nm tracks")
+        self.kind, self.width, self.height = kind, width, height
+        self.cellname = f"ring_{kind}_{width}x{height}"
+
+    def outer(self):
+        return self.width + 2 * TAP, self.height + 2 * TAP
+
+    def draw(self):
+        outer_w, outer_h = self.outer()
+        el = {}
+
+        def ring(layer, inset, band):
+            x0, y0, x1, y1 = inset, inset, outer_w - inset, outer_h - inset
+            sides = {
+                "s": (x0, y0, x1, y0 + band),
+                "n": (x0, y1 - band, x1, y1),
+                "w": (x0, y0, x0 + band, y1),
+                "e": (x1 - band, y0, x1, y1),
+            }
+            for side, (a, b, c, d) in sides.items():
+                el[f"{layer}_{side}"] = Rect(xy=[[a, b], [c, d]], layer=[layer, "drawing"], netname="B")
+
+        implant = r.IMPLANT_ENCLOSE_DIFF.nm
+        ring("tap", 0, TAP)
+        ring("psdm", -implant, TAP + 2 * implant)
+        strap_inset = (TAP - STRAP) // 2
+        ring("li1", strap_inset, STRAP)
+        ring("met1", strap_inset, STRAP)
+        el["hvi"] = Rect(xy=[[-implant, -implant], [outer_w + implant, outer_h + implant]], layer=["hvi", "drawing"])
+        el["boundary"] = Rect(xy=[[0, 0], [outer_w, outer_h]], layer=["prbndry", "drawing"])
+
+        # contacts along the centre line, the corners once
+        centre = TAP // 2
+        licon = r.LICON_SIZE.nm // 2
+        mcon = r.MCON_SIZE.nm // 2
+        cut = 0
+        for cuts, size, space, layer in ((licon, r.LICON_SIZE.nm, r.LICON_SPACE.nm, "licon1"),
+                                         (mcon, r.MCON_SIZE.nm, r.MCON_SPACE.nm, "mcon")):
+            along_x = _cuts(0, outer_w, size, space, TAP // 2 - cuts + 60)
+            along_y = _cuts(TAP, outer_h - TAP, size, space, 130)
+            points = [(x, centre) for x in along_x] + [(x, outer_h - centre) for x in along_x]
+            points += [(centre, y) for y in along_y] + [(outer_w - centre, y) for y in along_y]
+            for x, y in points:
+                el[f"cut{cut}"] = Rect(xy=[[x - cuts, y - cuts], [x + cuts, y + cuts]], layer=[layer, "drawing"])
+                cut += 1
+
+        pins = {"B": Pin(xy=[[strap_inset, strap_inset], [outer_w - strap_inset, strap_inset + STRAP]],
+                         layer=["met1", "pin"], netname="B")}
+        return el, pins, (outer_w, outer_h)
+
+    def devices(self):
+        return []

@@ -1,0 +1,81 @@
+"""Small routing helpers on the laygo2 grids of kaot.tech.grids."""
+
+import numpy as np
+from laygo2.object.physical import Pin
+
+from kaot.tech.grids import VIAS
+
+
+def _span(pin):
+    xy = np.sort(np.asarray(pin.xy), axis=0)
+    return xy[0], xy[1]
+
+
+def _index(axis, value):
+    """Index of the track of a one-element OneDimGrid at value, or None when value is off the tracks."""
+    pitch = int(axis.range[1] - axis.range[0])
+    offset = int(axis.elements[0]) + int(axis.range[0])
+    index, rest = divmod(int(value) - offset, pitch)
+    return None if rest else index
+
+
+def _coordinate(axis, index):
+    pitch = int(axis.range[1] - axis.range[0])
+    return int(axis.range[0]) + int(axis.elements[0]) + index * pitch
+
+
+def tracks_inside(grid, low, high, margin):
+    """Indices of the grid's vertical tracks whose centre lies in [low + margin, high - margin]."""
+    pitch = int(grid.vgrid.range[1] - grid.vgrid.range[0])
+    first = (int(low) + margin - _coordinate(grid.vgrid, 0)) // pitch
+    found = []
+    m = first - 1
+    while _coordinate(grid.vgrid, m) <= high - margin:
+        if _coordinate(grid.vgrid, m) >= low + margin:
+            found.append(m)
+        m += 1
+    return found
+
+
+def row_index(grid, pin):
+    """Horizontal track index of a bar pin; the bar must sit centred on a track."""
+    low, high = _span(pin)
+    centre = (low[1] + high[1]) // 2
+    n = _index(grid.hgrid, centre)
+    if n is None:
+        raise ValueError(f"pin {pin.netname} at y = {centre} nm is not centred on a track of {grid.name}")
+    return n
+
+
+def vertical_link(design, grid, pin_a, pin_b, choose=0):
+    """Join two horizontal bars by a wire on the grid's vertical layer, with a via at each end."""
+    (ax0, _), (ax1, _) = _span(pin_a)
+    (bx0, _), (bx1, _) = _span(pin_b)
+    cut = _via(grid)
+    margin = VIAS[cut][2] // 2 + VIAS[cut][3][0]
+    tracks = tracks_inside(grid, max(ax0, bx0), min(ax1, bx1), margin)
+    if not tracks:
+        raise ValueError(f"bars {pin_a.netname} and {pin_b.netname} share no track of {grid.name}")
+    m = tracks[choose if choose >= 0 else len(tracks) + choose]
+    na, nb = row_index(grid, pin_a), row_index(grid, pin_b)
+    return design.route(grid=grid, mn=[[m, na], [m, nb]], via_tag=[True, True])
+
+
+def horizontal_link(design, grid, pin, m_to, via_end=True):
+    """Extend a horizontal bar along its track to vertical track m_to, with a via there."""
+    (x0, _), (x1, _) = _span(pin)
+    n = row_index(grid, pin)
+    inside = tracks_inside(grid, x0, x1, 0)
+    m_from = inside[0] if _coordinate(grid.vgrid, m_to) < x0 else inside[-1]
+    return design.route(grid=grid, mn=[[m_from, n], [m_to, n]], via_tag=[False, via_end])
+
+
+def _via(grid):
+    template = grid.viamap[0, 0]
+    return template.name.replace("via_", "", 1)
+
+
+def label(design, net, pin, layer=None):
+    """A port of the top cell, labelled on the metal of the given pin shape."""
+    metal = layer or pin.layer[0]
+    design.append(Pin(xy=np.asarray(pin.xy), layer=[metal, "pin"], netname=net, name=f"port_{net}"))

@@ -1,0 +1,39 @@
+"""SKY130 GDS layer and datatype numbers, keyed by the laygo2 [name, purpose] pair."""
+
+DRAWING = {
+    "nwell": (64, 20),
+    "diff": (65, 20),
+    "tap": (65, 44),
+    "poly": (66, 20),
+    "licon1": (66, 44),
+    "npc": (95, 20),
+    "li1": (67, 20),
+    "mcon": (67, 44),
+    "met1": (68, 20),
+    "via": (68, 44),
+    "met2": (69, 20),
+    "via2": (69, 44),
+    "met3": (70, 20),
+    "via3": (70, 44),
+    "met4": (71, 20),
+    "nsdm": (93, 44),
+    "psdm": (94, 20),
+    "hvi": (75, 20),
+    "hvntm": (125, 20),
+    "prbndry": (235, 4),
+}
+
+# labels sit on datatype 5 and pins on 16 of their metal
+LABEL = {"li1": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+PIN = {"li1": (67, 16), "met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16)}
+
+METALS = ("li1", "met1", "met2", "met3", "met4")
+
+
+def gds(layer):
+    """GDS (layer, datatype) of a laygo2 layer pair such as ["met1", "pin"]."""
+    name, purpose = layer
+    table = {"drawing": DRAWING, "label": LABEL, "pin": PIN}.get(purpose)
+    if table is None or name not in table:
+        raise KeyError(f"layer {name}/{purpose} is not a SKY130 layer known to kaot")
+    return table[name]

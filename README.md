@@ -1,0 +1,40 @@
+# KAOT
+
+KAOT is a Python layout library for SKY130 thick-oxide analog design. Its primitives are laygo2 templates on a placement and routing grid, each with a netlist writer that emits a SPICE subcircuit with the same ports and device sizes. The first release builds a 20 uA cascoded charge pump on sky130_fd_pr__nfet_g5v0d10v5 and sky130_fd_pr__pfet_g5v0d10v5 with a 5-bit UP trim, and a StrongARM comparator that senses the mismatch left after trimming.
+
+## Set-up
+
+| command | effect |
+|---|---|
+| `make` | creates .venv from python3 on first use, builds every netlist and layout, and runs the sign-off once |
+| `make test` | builds, runs pytest, runs the sign-off once, and prints signoff/pending |
+| `make netlists`, `make layouts`, `make signoff` | one stage each |
+| `make sink-dc` | the DC run of kaot_cp_sink at tt (see the kaot_cp_sink datasheet) |
+
+`make test` is the test command that CI runs through `.ci/run`. Netlists go to build/netlist and layouts to build/gds. PDK_ROOT must name the folder that holds sky130A, and the build stops with a message when it does not, or when one of the tools below is missing.
+
+## Tools
+
+| tool | use |
+|---|---|
+| `signoff` | the project's sign-off: the kit's DRC, LVS, parasitic extraction and the specification. Only SIGNOFF PASS, its last line, is signed off |
+| ngspice 45 | benches and characterisation |
+| Magic | extraction and DRC, run by `signoff` |
+| netgen | LVS, run by `signoff` |
+| KLayout | DRC, run by `signoff`, and its Python module for reading layouts back |
+| OpenVAF | the Verilog-A view |
+
+These come with the machine image, not from a package registry. Debian serves ngspice 44.2 and netgen-lvs 1.5.133 and no Magic, so a machine without the image cannot stand in for them. Python packages come from PyPI and are pinned in pyproject.toml. laygo2's own GDS export needs gdspy, so gdstk stands in for it and kaot/export.py writes the GDS.
+
+## Layout
+
+| folder | content |
+|---|---|
+| kaot/tech | SKY130 layers, the design-rule values under the kit's rule names, and the laygo2 grids with via templates |
+| kaot/primitives | thick-oxide MOS (mos_), psub guard ring (ring_) and 1-D common-centroid mirror (ccm_) |
+| kaot/chargepump | kaot_cp_sink and its provisional sizes |
+| signoff | the locked specification, the sign-off configuration and the pending list |
+| docs | datasheets, the review table and the CI budget |
+| tests | pytest, cases/ for inputs the project writes, fixtures/ for files taken from elsewhere |
+
+Open items stand in signoff/pending, one row each, and `make test` prints them.
