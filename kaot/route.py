@@ -11,7 +11,7 @@ def _span(pin):
     return xy[0], xy[1]
 
 
-def _index(axis, value):
+def track_index(axis, value):
     """Index of the track of a one-element OneDimGrid at value, or None when value is off the tracks."""
     pitch = int(axis.range[1] - axis.range[0])
     offset = int(axis.elements[0]) + int(axis.range[0])
@@ -41,7 +41,7 @@ def row_index(grid, pin):
     """Horizontal track index of a bar pin; the bar must sit centred on a track."""
     low, high = _span(pin)
     centre = (low[1] + high[1]) // 2
-    n = _index(grid.hgrid, centre)
+    n = track_index(grid.hgrid, centre)
     if n is None:
         raise ValueError(f"pin {pin.netname} at y = {centre} nm is not centred on a track of {grid.name}")
     return n
@@ -71,8 +71,7 @@ def horizontal_link(design, grid, pin, m_to, via_end=True):
 
 
 def _via(grid):
-    template = grid.viamap[0, 0]
-    return template.name.replace("via_", "", 1)
+    return grid.viamap[0, 0].name.replace("via_", "", 1)
 
 
 def label(design, net, pin, layer=None):

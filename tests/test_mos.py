@@ -73,3 +73,18 @@ def test_narrow_finger_refused():
 def test_off_grid_length_refused():
     with pytest.raises(RuleError, match=r"^w, l: "):
         Mos("nfet_g5v0d10v5", 1000, 502, 2)
+
+
+@pytest.mark.parametrize("l", [755, 1005])
+def test_odd_length_stays_on_grid(l):
+    for element in Mos("nfet_g5v0d10v5", 1005, l, 3).draw()[0].values():
+        for x, y in element.xy:
+            assert x % 5 == 0 and y % 5 == 0, element.layer
+
+
+@pytest.mark.xfail(strict=True, reason="kaot:miss:netlist_fingers_without_mult")
+def test_mismatch_scales_with_fingers():
+    # the kit draws one mismatch sample per instance, scaled by 1/sqrt(l*w*mult)
+    for line in Mos("nfet_g5v0d10v5", 1000, 500, 4).spice().splitlines():
+        if line.startswith("XM"):
+            assert "mult=4" in line

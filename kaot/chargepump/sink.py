@@ -8,7 +8,7 @@ from laygo2.object.database import Design
 from kaot.primitives.mirror import Mirror
 from kaot.primitives.mos import Mos
 from kaot.primitives.ring import Ring
-from kaot.route import horizontal_link, label, vertical_link
+from kaot.route import horizontal_link, label, track_index, tracks_inside, vertical_link
 from kaot.tech import grids
 from kaot.tech.grids import TRACK
 
@@ -97,12 +97,9 @@ class Sink:
 
 
 def _first_track(grid, pin):
-    from kaot.route import tracks_inside
     low, high = sorted(int(v) for v in (pin.xy[0][0], pin.xy[1][0]))
     return tracks_inside(grid, low, high, 0)[0]
 
 
 def _ring_track(grid, ring):
-    from kaot.route import _index
-    outer_w = ring.outer()[0]
-    return _index(grid.vgrid, outer_w - TRACK // 2)
+    return track_index(grid.vgrid, ring.outer()[0] - TRACK // 2)

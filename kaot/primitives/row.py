@@ -16,10 +16,11 @@ MODEL_W_MIN = 420
 MODEL_W_MAX = 100000
 MODEL_L_MAX = 20000
 
-MET1_COLUMN = 260
+MET1_COLUMN = r.VIA_SIZE.nm + 2 * r.MET1_VIA_ENCLOSE.nm
 MET2_BAR = 300
-EDGE_N = 200
-EDGE_P = 335
+BAR_CLEARANCE = 300
+EDGE_N = snap(r.HVNTM_ENCLOSE_NDIFF.nm, up=True) + 15
+EDGE_P = snap(r.NWELL_ENCLOSE_MV_PDIFF.nm, up=True) + 5
 
 
 @dataclass
@@ -53,8 +54,11 @@ def check_device(device, w, l, fingers):
 
 def finger_pitch(l):
     """Column pitch: a contact between two gates, rounded up to whole routing tracks."""
-    least = l + r.LICON_SIZE.nm + 2 * r.LICON_GATE_SPACE.nm
+    # one grid step spare, because a gate of odd length sits half a step off centre
+    least = l + r.LICON_SIZE.nm + 2 * r.LICON_GATE_SPACE.nm + r.GRID.nm
     least = max(least, l + r.POLY_SPACE.nm + 2 * r.LICON_POLY_ENCLOSE.nm)
+    least = max(least, l + r.LICON_SIZE.nm + 2 * r.LICON_DIFF_ENCLOSE.nm)
+    least = max(least, l + r.DIFF_EXTEND_GATE.nm)
     return -(-least // TRACK) * TRACK
 
 
@@ -102,26 +106,27 @@ def draw(row):
     for k, net in enumerate(down_nets):
         bar_y[net] = half + (len(down_nets) - 1 - k) * TRACK
     lowest_diff = edge + r.POLY_EXTEND_GATE.nm
-    y_d0 = max(snap(half + (len(down_nets) - 1) * TRACK + 300), snap(lowest_diff)) if down_nets else snap(lowest_diff)
+    y_d0 = snap(lowest_diff)
+    if down_nets:
+        y_d0 = max(y_d0, snap(half + (len(down_nets) - 1) * TRACK + BAR_CLEARANCE))
     y_d1 = y_d0 + row.w
-    y_pc = y_d1 + 335
-    first_up = -(-(y_pc + 300 - half) // TRACK) * TRACK + half
+    y_pc = y_d1 + _gate_contact_rise()
+    first_up = -(-(y_pc + BAR_CLEARANCE - half) // TRACK) * TRACK + half
     for k, net in enumerate(up_nets):
         bar_y[net] = first_up + k * TRACK
-    top = (bar_y[up_nets[-1]] + half) if up_nets else (y_pc + 85 + edge)
+    top = (bar_y[up_nets[-1]] + half) if up_nets else (y_pc + r.LICON_SIZE.nm // 2 + edge)
     top = -(-top // TRACK) * TRACK
 
     # horizontal stack
-    x_left = (row.l + (pitch - row.l)) // 2  # half a pitch of diffusion left of column 0
     x0 = half
     while x0 - (pitch - row.l) // 2 < edge:
         x0 += TRACK
     column_x = [x0 + i * pitch for i in range(nf + 1)]
     gate_x = [x0 + pitch // 2 + j * pitch for j in range(nf)]
-    diff_x0 = column_x[0] - (pitch - row.l) // 2
-    diff_x1 = column_x[-1] + (pitch - row.l) // 2
+    diff_x0 = snap(column_x[0] - (pitch - row.l) / 2, up=False)
+    diff_x1 = snap(column_x[-1] + (pitch - row.l) / 2)
+    gate_x0 = [snap(x - row.l / 2, up=False) for x in gate_x]
     width = -(-(diff_x1 + edge) // TRACK) * TRACK
-    del x_left
 
     el = {}
     _rect(el, "diff", diff_x0, y_d0, diff_x1, y_d1, "diff")
@@ -140,11 +145,12 @@ def draw(row):
 
     # gates, poly bars, poly contacts and the li1 gate straps
     pc = r.LICON_SIZE.nm // 2
-    for j, x in enumerate(gate_x):
-        _rect(el, f"gate{j}", x - row.l // 2, y_d0 - r.POLY_EXTEND_GATE.nm, x + row.l // 2, y_pc + 135, "poly")
+    bar = pc + r.LICON_POLY_ENCLOSE.nm
+    for j, (x, left) in enumerate(zip(gate_x, gate_x0)):
+        _rect(el, f"gate{j}", left, y_d0 - r.POLY_EXTEND_GATE.nm, left + row.l, y_pc + bar, "poly")
         _rect(el, f"pc{j}", x - pc, y_pc - pc, x + pc, y_pc + pc, "licon1")
     for k, (net, first, last) in enumerate(runs(row.gates)):
-        _rect(el, f"polybar{k}", gate_x[first] - row.l // 2, y_pc - 135, gate_x[last] + row.l // 2, y_pc + 135, "poly")
+        _rect(el, f"polybar{k}", gate_x0[first], y_pc - bar, gate_x0[last] + row.l, y_pc + bar, "poly")
         reach = pc + r.LI_LICON_ENCLOSE_END.nm
         _rect(el, f"gateli{k}", gate_x[first] - reach, y_pc - pc, gate_x[last] + reach, y_pc + pc, "li1", net)
     npc = pc + r.NPC_LICON_ENCLOSE.nm
@@ -163,16 +169,18 @@ def draw(row):
         _rect(el, f"sdli{i}", x - pc, li_y0, x + pc, li_y1, "li1", net)
         for k, y in enumerate(mcon_y):
             _rect(el, f"sdmcon{i}_{k}", x - pc, y - pc, x + pc, y + pc, "mcon")
-        _column(el, f"sd{i}", x, mcon_y[0] - pc - 60, mcon_y[-1] + pc + 60, bar_y[net], net)
+        cover = pc + r.MET1_MCON_ENCLOSE_END.nm
+        _column(el, f"sd{i}", x, mcon_y[0] - cover, mcon_y[-1] + cover, bar_y[net], net)
 
     # gate columns up or down to their bars
     for j, (x, net) in enumerate(zip(gate_x, row.gates)):
         _rect(el, f"gmcon{j}", x - pc, y_pc - pc, x + pc, y_pc + pc, "mcon")
-        _column(el, f"g{j}", x, y_pc - pc - 60, y_pc + pc + 60, bar_y[net], net)
+        cover = pc + r.MET1_MCON_ENCLOSE_END.nm
+        _column(el, f"g{j}", x, y_pc - cover, y_pc + cover, bar_y[net], net)
 
     # met2 bars, one a net
     pins = {}
-    reach = MET1_COLUMN // 2 + 30
+    reach = r.VIA_SIZE.nm // 2 + r.MET2_VIA_ENCLOSE_END.nm
     for net in nets:
         xs = [x for x, n in zip(column_x, row.columns) if n == net] + [x for x, n in zip(gate_x, row.gates) if n == net]
         y = bar_y[net]
@@ -183,6 +191,18 @@ def draw(row):
             v = r.VIA_SIZE.nm // 2
             _rect(el, f"via_{net}_{k}", x - v, y - v, x + v, y + v, "via")
     return el, pins, (width, top)
+
+
+def _gate_contact_rise():
+    """Height of the poly contact centre above the diffusion, from the rules that meet there."""
+    licon_top_in_diff = -r.LICON_DIFF_ENCLOSE_END.nm
+    bottom = max(
+        r.POLY_LICON_DIFF_SPACE.nm,
+        r.POLY_DIFF_SPACE.nm + r.LICON_POLY_ENCLOSE.nm,
+        licon_top_in_diff + r.NPC_DIFF_LICON_SPACE.nm + r.NPC_LICON_ENCLOSE.nm,
+        licon_top_in_diff + r.LI_LICON_ENCLOSE_END.nm + r.LI_SPACE.nm,
+    )
+    return snap(bottom) + r.LICON_SIZE.nm // 2
 
 
 def _column(el, key, x, y_low, y_high, bar, net):

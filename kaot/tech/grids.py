@@ -7,17 +7,37 @@ from laygo2.object.grid import OneDimGrid, PlacementGrid, RoutingGrid
 from laygo2.object.physical import Rect, VirtualInstance
 from laygo2.object.template import UserDefinedTemplate
 
+from kaot.tech import rules as r
+
 TRACK = 460
 
-WIDTH = {"li1": 170, "met1": 260, "met2": 300, "met3": 400, "met4": 400}
+# wire widths on the tracks; met2 to met4 are wider than their minimum to hold a via
+WIDTH = {
+    "li1": r.LI_WIDTH.nm,
+    "met1": r.VIA_SIZE.nm + 2 * r.MET1_VIA_ENCLOSE.nm,
+    "met2": 300,
+    "met3": 400,
+    "met4": 400,
+}
 
 # cut size and the enclosure (x, y) of the lower and the upper metal
 VIAS = {
-    "mcon": ("li1", "met1", 170, (85, 0), (45, 60)),
-    "via": ("met1", "met2", 150, (55, 85), (85, 75)),
-    "via2": ("met2", "met3", 200, (85, 50), (65, 65)),
-    "via3": ("met3", "met4", 200, (90, 60), (65, 65)),
+    "mcon": ("li1", "met1", r.MCON_SIZE.nm, (85, 0), (45, r.MET1_MCON_ENCLOSE_END.nm)),
+    "via": ("met1", "met2", r.VIA_SIZE.nm, (r.MET1_VIA_ENCLOSE.nm, r.MET1_VIA_ENCLOSE_END.nm),
+            (r.MET2_VIA_ENCLOSE_END.nm, 75)),
+    "via2": ("met2", "met3", r.VIA2_SIZE.nm, (r.MET2_VIA2_ENCLOSE_END.nm, 50), (r.MET3_VIA2_ENCLOSE.nm,) * 2),
+    "via3": ("met3", "met4", r.VIA3_SIZE.nm, (r.MET3_VIA3_ENCLOSE_END.nm, r.MET3_VIA3_ENCLOSE.nm),
+             (r.MET4_VIA3_ENCLOSE.nm,) * 2),
 }
+
+
+def _check():
+    minimum = {"met1": r.MET1_WIDTH, "met2": r.MET2_WIDTH, "met3": r.MET3_WIDTH, "met4": r.MET4_WIDTH}
+    for metal, rule in minimum.items():
+        r.require(WIDTH[metal] >= rule.nm, f"WIDTH[{metal}]", rule, f"{WIDTH[metal]} nm")
+
+
+_check()
 
 
 def via_template(cut):
