@@ -42,7 +42,7 @@ sink-dc: env netlists
 	@mkdir -p $(BUILD)/sink-dc
 	@echo ".lib $$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt" > $(BUILD)/sink-dc/models.spice
 	cd $(BUILD)/sink-dc && ngspice -b ../../benches/sink_dc.sp > sink_dc.out 2>&1
-	@grep -iE '^(iout|compliance)' $(BUILD)/sink-dc/sink_dc.out
+	@grep -iE '^(iout|compliance|mirror|cascode)' $(BUILD)/sink-dc/sink_dc.out
 
 clean:
 	rm -rf $(BUILD)

@@ -25,7 +25,7 @@ The mirror length of 4 um was chosen for matching, with the kit's single-device 
 
 ## DC transfer at tt
 
-The schematic netlist from the build (build/netlist/kaot_cp_sink.spice) was simulated at tt, 27 C, with IREF = 20 uA from an ideal source and VCASN = 1.2 V, by `make sink-dc` (benches/sink_dc.sp, ngspice 45) on commit abbdd75 with the sizes above.
+The schematic netlist from the build (build/netlist/kaot_cp_sink.spice) was simulated at tt, 27 C, with IREF = 20 uA from an ideal source and VCASN = 1.2 V, by `make sink-dc` (benches/sink_dc.sp, ngspice 45) on commit 51bd84c with the sizes above.
 
 | figure | value |
 |---|---|
