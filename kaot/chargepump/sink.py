@@ -61,7 +61,7 @@ class Sink:
         ring = self.ring.template().generate(name="ring")
         design.place(ring, place, [0, 0])
 
-        # mirror row centred, cascodes above it at the two ends
+        # mirror row centred, cascodes above it on either side of the centre
         tracks_w = self.inner_w // TRACK
         mirror_w = int(self.mirror.size[0]) // TRACK
         cascode_w = int(self.cascode.size[0]) // TRACK
@@ -82,8 +82,7 @@ class Sink:
         vertical_link(design, met32, mirror.pins["G"], casa.pins["D"], choose=-1)
 
         # cascode gates joined along their track
-        left = casa.pins["G"]
-        horizontal_link(design, met32, left, _first_track(met32, casb.pins["G"]), via_end=False)
+        horizontal_link(design, met32, casa.pins["G"], _first_track(met32, casb.pins["G"]), via_end=False)
 
         # sources to the ring on both sides
         horizontal_link(design, met12, mirror.pins["S"], 0)

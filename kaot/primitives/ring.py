@@ -3,7 +3,7 @@
 from laygo2.object.physical import Pin, Rect
 
 from kaot.primitives.base import Primitive
-from kaot.primitives.row import _cuts
+from kaot.primitives.row import cut_centres
 from kaot.tech import rules as r
 from kaot.tech.grids import TRACK
 
@@ -65,8 +65,8 @@ class Ring(Primitive):
         cut = 0
         for cuts, size, space, layer in ((licon, r.LICON_SIZE.nm, r.LICON_SPACE.nm, "licon1"),
                                          (mcon, r.MCON_SIZE.nm, r.MCON_SPACE.nm, "mcon")):
-            along_x = _cuts(0, outer_w, size, space, TAP // 2 - cuts + 60)
-            along_y = _cuts(TAP, outer_h - TAP, size, space, 130)
+            along_x = cut_centres(0, outer_w, size, space, TAP // 2 - cuts + 60)
+            along_y = cut_centres(TAP, outer_h - TAP, size, space, 130)
             points = [(x, centre) for x in along_x] + [(x, outer_h - centre) for x in along_x]
             points += [(centre, y) for y in along_y] + [(outer_w - centre, y) for y in along_y]
             for x, y in points:

@@ -66,7 +66,7 @@ def _rect(elements, key, x0, y0, x1, y1, layer, netname=None):
     elements[key] = Rect(xy=[[int(x0), int(y0)], [int(x1), int(y1)]], layer=[layer, "drawing"], netname=netname)
 
 
-def _cuts(low, high, size, space, margin):
+def cut_centres(low, high, size, space, margin):
     """Centres of as many cuts as fit between low and high with the given end margin."""
     room = high - low - 2 * margin
     count = max(1, (room + space) // (size + space))
@@ -159,10 +159,10 @@ def draw(row):
     # source and drain contacts
     licon_low = y_d0 + r.LICON_DIFF_ENCLOSE_END.nm
     licon_high = y_d1 - r.LICON_DIFF_ENCLOSE_END.nm
-    licon_y = _cuts(licon_low, licon_high, r.LICON_SIZE.nm, r.LICON_SPACE.nm, 0)
+    licon_y = cut_centres(licon_low, licon_high, r.LICON_SIZE.nm, r.LICON_SPACE.nm, 0)
     li_y0 = licon_y[0] - pc - r.LI_LICON_ENCLOSE_END.nm
     li_y1 = licon_y[-1] + pc + r.LI_LICON_ENCLOSE_END.nm
-    mcon_y = _cuts(li_y0, li_y1, r.MCON_SIZE.nm, r.MCON_SPACE.nm, 0)
+    mcon_y = cut_centres(li_y0, li_y1, r.MCON_SIZE.nm, r.MCON_SPACE.nm, 0)
     for i, (x, net) in enumerate(zip(column_x, row.columns)):
         for k, y in enumerate(licon_y):
             _rect(el, f"licon{i}_{k}", x - pc, y - pc, x + pc, y + pc, "licon1")
