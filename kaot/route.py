@@ -37,6 +37,12 @@ def tracks_inside(grid, low, high, margin):
     return found
 
 
+def first_track(grid, pin):
+    """The leftmost vertical track of the grid under a horizontal bar."""
+    (x0, _), (x1, _) = _span(pin)
+    return tracks_inside(grid, x0, x1, 0)[0]
+
+
 def row_index(grid, pin):
     """Horizontal track index of a bar pin; the bar must sit centred on a track."""
     low, high = _span(pin)

@@ -3,7 +3,7 @@ import pytest
 from laygo2.object.database import Design
 from laygo2.object.physical import Pin
 
-from kaot.route import row_index, track_index, tracks_inside, vertical_link
+from kaot.route import first_track, row_index, track_index, tracks_inside, vertical_link
 from kaot.tech import grids
 
 
@@ -17,6 +17,7 @@ def test_tracks_and_rows():
     assert tracks_inside(grid, 300, 3900, 0) == [1, 2, 3]
     assert row_index(grid, bar(0, 2000, 230 + 3 * 460)) == 3
     assert track_index(grid.hgrid, 231) is None
+    assert first_track(grid, bar(300, 4000, 230)) == 1
 
 
 def test_bar_off_track_refused():

@@ -8,7 +8,7 @@ from laygo2.object.database import Design
 from kaot.primitives.mirror import Mirror
 from kaot.primitives.mos import Mos
 from kaot.primitives.ring import Ring
-from kaot.route import horizontal_link, label, track_index, tracks_inside, vertical_link
+from kaot.route import first_track, horizontal_link, label, track_index, vertical_link
 from kaot.tech import grids
 from kaot.tech.grids import TRACK
 
@@ -82,7 +82,7 @@ class Sink:
         vertical_link(design, met32, mirror.pins["G"], casa.pins["D"], choose=-1)
 
         # cascode gates joined along their track
-        horizontal_link(design, met32, casa.pins["G"], _first_track(met32, casb.pins["G"]), via_end=False)
+        horizontal_link(design, met32, casa.pins["G"], first_track(met32, casb.pins["G"]), via_end=False)
 
         # sources to the ring on both sides
         horizontal_link(design, met12, mirror.pins["S"], 0)
@@ -93,11 +93,6 @@ class Sink:
         label(design, "VCASN", casa.pins["G"])
         label(design, "VSS", ring.pins["B"])
         return design
-
-
-def _first_track(grid, pin):
-    low, high = sorted(int(v) for v in (pin.xy[0][0], pin.xy[1][0]))
-    return tracks_inside(grid, low, high, 0)[0]
 
 
 def _ring_track(grid, ring):

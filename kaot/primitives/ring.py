@@ -58,15 +58,15 @@ class Ring(Primitive):
         el["hvi"] = Rect(xy=[[-implant, -implant], [outer_w + implant, outer_h + implant]], layer=["hvi", "drawing"])
         el["boundary"] = Rect(xy=[[0, 0], [outer_w, outer_h]], layer=["prbndry", "drawing"])
 
-        # contacts along the centre line, the corners once
+        # contacts along the centre line, one in each corner square and none closer to it than a cut space
         centre = TAP // 2
         licon = r.LICON_SIZE.nm // 2
         mcon = r.MCON_SIZE.nm // 2
         cut = 0
         for cuts, size, space, layer in ((licon, r.LICON_SIZE.nm, r.LICON_SPACE.nm, "licon1"),
                                          (mcon, r.MCON_SIZE.nm, r.MCON_SPACE.nm, "mcon")):
-            along_x = cut_centres(0, outer_w, size, space, TAP // 2 - cuts + 60)
-            along_y = cut_centres(TAP, outer_h - TAP, size, space, 130)
+            along_x = cut_centres(0, outer_w, size, space, TAP // 2 - cuts)
+            along_y = cut_centres(TAP, outer_h - TAP, size, space, space)
             points = [(x, centre) for x in along_x] + [(x, outer_h - centre) for x in along_x]
             points += [(centre, y) for y in along_y] + [(outer_w - centre, y) for y in along_y]
             for x, y in points:

@@ -163,19 +163,18 @@ def draw(row):
     li_y0 = licon_y[0] - pc - r.LI_LICON_ENCLOSE_END.nm
     li_y1 = licon_y[-1] + pc + r.LI_LICON_ENCLOSE_END.nm
     mcon_y = cut_centres(li_y0, li_y1, r.MCON_SIZE.nm, r.MCON_SPACE.nm, 0)
+    cover = pc + r.MET1_MCON_ENCLOSE_END.nm
     for i, (x, net) in enumerate(zip(column_x, row.columns)):
         for k, y in enumerate(licon_y):
             _rect(el, f"licon{i}_{k}", x - pc, y - pc, x + pc, y + pc, "licon1")
         _rect(el, f"sdli{i}", x - pc, li_y0, x + pc, li_y1, "li1", net)
         for k, y in enumerate(mcon_y):
             _rect(el, f"sdmcon{i}_{k}", x - pc, y - pc, x + pc, y + pc, "mcon")
-        cover = pc + r.MET1_MCON_ENCLOSE_END.nm
         _column(el, f"sd{i}", x, mcon_y[0] - cover, mcon_y[-1] + cover, bar_y[net], net)
 
     # gate columns up or down to their bars
     for j, (x, net) in enumerate(zip(gate_x, row.gates)):
         _rect(el, f"gmcon{j}", x - pc, y_pc - pc, x + pc, y_pc + pc, "mcon")
-        cover = pc + r.MET1_MCON_ENCLOSE_END.nm
         _column(el, f"g{j}", x, y_pc - cover, y_pc + cover, bar_y[net], net)
 
     # met2 bars, one a net
