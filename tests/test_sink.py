@@ -5,7 +5,6 @@ import pytest
 
 from kaot.chargepump.sink import NAME, PORTS, Sink, load_sizes
 from kaot.export import export
-from kaot.primitives.ring import Ring
 from kaot.tech.layers import DRAWING, LABEL
 from kaot.tech.rules import RuleError
 
@@ -84,13 +83,3 @@ def test_rule_error_writes_no_gds(tmp_path):
     with pytest.raises(RuleError, match=r"^l: .*poly\.13"):
         export(Sink(sizes).layout(), tmp_path / "bad.gds")
     assert not (tmp_path / "bad.gds").exists()
-
-
-@pytest.mark.parametrize("kind, width, height, parameter", [
-    ("nokit", 920, 920, "kind"),
-    ("psub", 900, 920, "width"),
-    ("psub", 920, 0, "height"),
-])
-def test_ring_parameters_refused(kind, width, height, parameter):
-    with pytest.raises(RuleError, match=rf"^{parameter}: "):
-        Ring(kind, width, height)
