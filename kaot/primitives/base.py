@@ -1,14 +1,22 @@
-"""Shared plumbing of the primitives: a laygo2 template and a SPICE subcircuit of one cell."""
-
 import copy
+import hashlib
+import re
 
 import numpy as np
 from laygo2.object.physical import VirtualInstance
 from laygo2.object.template import UserDefinedTemplate
 
+# the classic GDSII limit on structure names, which every reader accepts
+NAME_LIMIT = 32
+NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
+WORD = re.compile(r"[A-Za-z0-9]+")
+
+# one code a device, so that a cell name stays short
+DEVICE_CODES = {"nfet_g5v0d10v5": "n", "pfet_g5v0d10v5": "p"}
+
 
 class Primitive:
-    """A drawn cell: subclasses set cellname and ports and define draw() and devices()."""
+    """a drawn cell: subclasses set cellname and ports and define draw() and devices()"""
 
     cellname = ""
     ports = ()
@@ -17,7 +25,6 @@ class Primitive:
         raise NotImplementedError
 
     def devices(self):
-        """SPICE device lines of the subcircuit body."""
         raise NotImplementedError
 
     def _drawing(self):
@@ -30,8 +37,6 @@ class Primitive:
         return np.array(self._drawing()[2])
 
     def template(self):
-        """The laygo2 template whose instances are this cell."""
-
         def bbox(params=None):
             return np.array([[0, 0], self.size])
 
@@ -50,7 +55,6 @@ class Primitive:
         return UserDefinedTemplate(bbox_func=bbox, pins_func=pins, generate_func=generate, name=self.cellname)
 
     def spice(self):
-        """The subcircuit, with the same ports and device sizes as the layout."""
         lines = [f".subckt {self.cellname} {' '.join(self.ports)}"]
         lines += self.devices()
         lines.append(f".ends {self.cellname}")
@@ -58,5 +62,43 @@ class Primitive:
 
 
 def um(nm):
-    """A length in nm written in um for SPICE, without trailing zeros."""
+    """a length in nm written in um for spice, without trailing zeros"""
     return f"{nm / 1000:.4f}".rstrip("0").rstrip(".")
+
+
+def dimension(nm):
+    """a length in nm as a name token in um, with p for the point (2500 gives 2p5)"""
+    return um(nm).replace(".", "p")
+
+
+def device_code(device):
+    if device not in DEVICE_CODES:
+        raise ValueError(f"device: {device!r} has no cell-name code")
+    return DEVICE_CODES[device]
+
+
+def cell_name(prefix, *parts):
+    """the cell name from a prefix and every parameter that changes the drawing or the ports"""
+    parts = [str(part) for part in parts]
+    name = "_".join([prefix] + parts)
+    if all(WORD.fullmatch(part) for part in parts) and len(name) <= NAME_LIMIT:
+        return check_name(name)
+
+    # parts with other characters could join to the same name, and a long name is cut by some
+    # readers, so the name keeps a readable head and ends in "__" and a hash of every part
+    digest = hashlib.sha1(repr((prefix, *parts)).encode()).hexdigest()[:8]
+    words = re.sub(r"[^A-Za-z0-9_]", "", name).split("_")
+    head = prefix
+    for word in words[1:]:
+        if len(f"{head}_{word}__{digest}") > NAME_LIMIT:
+            break
+        head = f"{head}_{word}" if word else head
+    return check_name(f"{head}__{digest}")
+
+
+def check_name(name):
+    """refuse a cell name that GDS, Magic or SPICE could not carry unchanged"""
+    if not isinstance(name, str) or not NAME.fullmatch(name) or len(name) > NAME_LIMIT:
+        raise ValueError(f"cell name {name!r} must be 1 to {NAME_LIMIT} letters, digits and underscores, "
+                         "starting with a letter")
+    return name

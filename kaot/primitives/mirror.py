@@ -1,6 +1,6 @@
 """1-D common-centroid current mirror (ccm_)."""
 
-from kaot.primitives.base import Primitive, um
+from kaot.primitives.base import Primitive, cell_name, device_code, dimension, um
 from kaot.primitives.row import Row, check_device, draw
 from kaot.tech.rules import RuleError
 
@@ -48,8 +48,8 @@ class Mirror(Primitive):
         self.unit_fingers, self.ratio, self.dummies, self.drains = unit_fingers, tuple(ratio), dummies, drains
         self.pattern = centroid_pattern(list(ratio))
         self.ports = tuple(drains) + ("G", "S", "B")
-        code = "".join(chr(ord("a") + k) for k in self.pattern)
-        self.cellname = f"ccm_{device[0]}_w{w}_l{l}_u{unit_fingers}_{code}_d{dummies}"
+        self.cellname = cell_name("ccm", device_code(device), f"w{dimension(w)}", f"l{dimension(l)}",
+                                  f"u{unit_fingers}", "r" + "x".join(map(str, ratio)), f"d{dummies}", *drains)
 
     def units(self):
         """Drain net of every unit from left to right, dummies as None."""

@@ -1,6 +1,6 @@
 """Thick-oxide MOS template (mos_)."""
 
-from kaot.primitives.base import Primitive, um
+from kaot.primitives.base import Primitive, cell_name, device_code, dimension, um
 from kaot.primitives.row import Row, check_device, draw
 
 
@@ -17,8 +17,7 @@ class Mos(Primitive):
     def __init__(self, device, w, l, fingers):
         check_device(device, w, l, fingers)
         self.device, self.w, self.l, self.fingers = device, w, l, fingers
-        kind = device[0]
-        self.cellname = f"mos_{kind}_w{w}_l{l}_f{fingers}"
+        self.cellname = cell_name("mos", device_code(device), f"w{dimension(w)}", f"l{dimension(l)}", f"f{fingers}")
 
     def draw(self):
         columns = ["S" if i % 2 == 0 else "D" for i in range(self.fingers + 1)]

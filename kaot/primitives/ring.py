@@ -2,7 +2,7 @@
 
 from laygo2.object.physical import Pin, Rect
 
-from kaot.primitives.base import Primitive
+from kaot.primitives.base import Primitive, cell_name, dimension
 from kaot.primitives.row import cut_centres
 from kaot.tech import rules as r
 from kaot.tech.grids import TRACK
@@ -29,7 +29,7 @@ class Ring(Primitive):
             if value <= 0 or value % TRACK:
                 raise r.RuleError(f"{name}: {value} nm must be a positive whole number of {TRACK} nm tracks")
         self.kind, self.width, self.height = kind, width, height
-        self.cellname = f"ring_{kind}_{width}x{height}"
+        self.cellname = cell_name("ring", kind, f"w{dimension(width)}", f"h{dimension(height)}")
 
     def outer(self):
         return self.width + 2 * TAP, self.height + 2 * TAP
