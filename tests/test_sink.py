@@ -77,7 +77,7 @@ def test_schematic_ports_and_devices():
     assert instances == ["XMIRROR", "XCASA", "XCASB"]
 
 
-def test_rule_error_writes_no_gds(tmp_path):
+def test_short_cascode_refused_before_export(tmp_path):
     sizes = copy.deepcopy(load_sizes()["sink"])
     sizes["cascode"]["l"] = 450
     with pytest.raises(RuleError, match=r"^l: .*poly\.13"):
