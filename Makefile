@@ -7,7 +7,7 @@ CONFIG := signoff/chargepump.toml
 # runs a stage and prints its seconds, for the budget table
 timed = start=$$(date +%s); $(1); status=$$?; echo "stage $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all test netlists layouts signoff pytest pending env sink-dc clean
+.PHONY: all test netlists layouts signoff pytest pending env sink-dc sink-dc-flat sink-dc-short-cascode clean
 
 all: netlists layouts signoff
 
@@ -38,11 +38,42 @@ pending:
 	@echo "open items in signoff/pending:"
 	@cat signoff/pending
 
+# corner and temperature of each sink run; note that in this kit the fs section is
+# slow N and fast P for the g5v0d10v5 devices, the opposite of its header comment
+SINK_RUNS := tt_27 ss_85 ff_-40 sf_85 fs_-40 tt_-40 tt_85
+SINK_FIGURES := iout_0p8_ua iout_1p65_ua iout_2p5_ua change_0p8_pct change_2p5_pct \
+	mirror_margin_0p8_v mirror_margin_1p65_v reference_margin_v cascode_margin_0p8_v \
+	rout_mohm rout_estimate_mohm compliance_v
+SHORT_CASCODE_FIGURES := iout_0p8_ua iout_1p65_ua iout_2p5_ua change_0p8_pct change_2p5_pct
+MODELS = $$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice
+
+# runs deck $(1) once per corner in $(BUILD)/$(2)/CORNER_TEMPERATURE, then prints figures $(3) by run.
+# a failed run or a missing or non-numeric figure stops make, because ngspice exits 0 when a measure fails
+define sink_runs
+@for run in $(SINK_RUNS); do \
+	folder=$(BUILD)/$(2)/$$run; mkdir -p $$folder; \
+	printf '.lib %s %s\n.temp %s\n' "$(MODELS)" $${run%_*} $${run#*_} > $$folder/conditions.spice; \
+	(cd $$folder && ngspice -b $(CURDIR)/$(1) > run.out 2>&1) || { echo "ngspice failed, see $$folder/run.out"; exit 1; }; \
+	for figure in $(3); do \
+		grep -Eq "^$$figure *= +-?[0-9.]+e[-+][0-9]+$$" $$folder/run.out || { echo "$$figure missing from $$folder/run.out"; exit 1; }; \
+	done; \
+done
+@printf '%-22s' figure; for run in $(SINK_RUNS); do printf '%11s' $$run; done; echo
+@for figure in $(3); do \
+	printf '%-22s' $$figure; \
+	for run in $(SINK_RUNS); do printf '%11.5g' $$(sed -n "s/^$$figure *= *//p" $(BUILD)/$(2)/$$run/run.out); done; \
+	echo; \
+done
+endef
+
 sink-dc: env netlists
-	@mkdir -p $(BUILD)/sink-dc
-	@echo ".lib $$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt" > $(BUILD)/sink-dc/models.spice
-	cd $(BUILD)/sink-dc && ngspice -b ../../benches/sink_dc.sp > sink_dc.out 2>&1
-	@grep -iE '^(iout|compliance|mirror|cascode)' $(BUILD)/sink-dc/sink_dc.out
+	$(call sink_runs,benches/sink_dc.sp,sink-dc,$(SINK_FIGURES))
+
+sink-dc-flat: env
+	$(call sink_runs,benches/sink_dc_flat.sp,sink-dc-flat,$(SINK_FIGURES))
+
+sink-dc-short-cascode: env
+	$(call sink_runs,benches/sink_dc_short_cascode.sp,sink-dc-short-cascode,$(SHORT_CASCODE_FIGURES))
 
 clean:
 	rm -rf $(BUILD)

@@ -1,8 +1,8 @@
-kaot_cp_sink DC transfer at tt, 27 C
-.include models.spice
-.include ../netlist/kaot_cp_sink.spice
+kaot_cp_sink DC operating points and output sweep
+* corner and temperature, written by make into the run folder
+.include conditions.spice
+.include ../../netlist/kaot_cp_sink.spice
 .option wnflag=1
-.temp 27
 
 xsink iref vcasn out 0 kaot_cp_sink
 iref 0 iref 20u
@@ -11,20 +11,46 @@ vout out 0 1.65
 
 .control
 set num_threads=1
+
+* operating point at out = 1.65 V
+* xmirror.xm0 is the reference device XA, xm1 the output device XB
 op
-let vdsat_mirror = @m.xsink.xmirror.xm0.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
-let vds_mirror = v(xsink.xa)
-let vdsat_cascode = @m.xsink.xcasa.xm0.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
-echo "mirror vdsat and vds (V):" $&vdsat_mirror $&vds_mirror
-echo "cascode vdsat (V):" $&vdsat_cascode
-dc vout 0.3 3.3 0.005
-let iout = -i(vout)
-meas dc iout_0p8 find iout at=0.8
-meas dc iout_1p65 find iout at=1.65
-meas dc iout_2p5 find iout at=2.5
-let droop = abs(iout / iout_1p65 - 1) - 0.005
-meas dc compliance when droop=0 fall=1
-echo "iout at 0.8, 1.65 and 2.5 V (uA):" $&iout_0p8 $&iout_1p65 $&iout_2p5
-print iout_0p8/20u iout_1p65/20u iout_2p5/20u
+let mirror_margin_1p65_v = @m.xsink.xmirror.xm1.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xsink.xmirror.xm1.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+let reference_margin_v = @m.xsink.xmirror.xm0.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xsink.xmirror.xm0.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+
+* hand estimate of rout, (gm + gmbs) ro ro of the output cascode over XB
+let cascode_gm = @m.xsink.xcasb.xm0.msky130_fd_pr__nfet_g5v0d10v5[gm] + @m.xsink.xcasb.xm0.msky130_fd_pr__nfet_g5v0d10v5[gmbs]
+let cascode_ro = 1 / @m.xsink.xcasb.xm0.msky130_fd_pr__nfet_g5v0d10v5[gds]
+let mirror_ro = 1 / @m.xsink.xmirror.xm1.msky130_fd_pr__nfet_g5v0d10v5[gds]
+let rout_estimate_mohm = cascode_gm * cascode_ro * mirror_ro / 1e6
+print mirror_margin_1p65_v reference_margin_v rout_estimate_mohm
+
+* small-signal output resistance
+tf i(vout) vout
+let rout_mohm = vout#input_impedance / 1e6
+print rout_mohm
+
+* operating point at out = 0.8 V
+alter vout dc = 0.8
+op
+let mirror_margin_0p8_v = @m.xsink.xmirror.xm1.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xsink.xmirror.xm1.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+let cascode_margin_0p8_v = @m.xsink.xcasb.xm0.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xsink.xcasb.xm0.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+print mirror_margin_0p8_v cascode_margin_0p8_v
+
+* currents at 0.8, 1.65 and 2.5 V
+dc vout 0.8 2.5 0.85
+let iout_ua = -i(vout) * 1e6
+let iout_0p8_ua = iout_ua[0]
+let iout_1p65_ua = iout_ua[1]
+let iout_2p5_ua = iout_ua[2]
+let change_0p8_pct = 100 * (iout_0p8_ua / iout_1p65_ua - 1)
+let change_2p5_pct = 100 * (iout_2p5_ua / iout_1p65_ua - 1)
+print iout_0p8_ua iout_1p65_ua iout_2p5_ua change_0p8_pct change_2p5_pct
+set iout_middle = $&iout_1p65_ua
+
+* compliance, the lowest out within 0.5 % of the 1.65 V current
+dc vout 0 3.3 0.001
+let error = abs(-i(vout) * 1e6 / $iout_middle - 1) - 0.005
+meas dc compliance_v when error=0 fall=1
 .endc
 .end
