@@ -1,0 +1,116 @@
+Design review findings
+======================
+
+The plan of KAOT architecture carries a fix for each of the findings R1 to R20 of Design review. R1 to R10 came from the first reading of the plan, R11 to R14 from the second, R15 to R19 from the third, and R20 was found later. The table gives each finding's failing case, its severity, the fix and the test or run that covers it today. The tests today are tests/test_mos.py, test_mirror.py, test_sink.py, test_ring.py and test_route.py, and the CI run (``.ci/run``, which calls ``make test`` and with it the sign-off of kaot_cp_sink). Where nothing covers a finding yet, the entry names the step of KAOT architecture, Order of work that brings its test.
+
+A finding is high where a row of the specification or the geometry check would fail whatever the design or pass a faulty one, medium where the verdicts hold but CI time, a budget term or a figure would be wrong, and low where only the planning is affected.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 7 28 25
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - With a 200 ps PFD reset the SPO rows allow about 3 ps of error, less than the switching skew that the two offset equations (A Static Phase Offset Reduction Technique for Multiplying Delay-Locked Loop, section 2.2) omit, so both rows fail whatever the design.
+     - high
+     - A 2 ns reset and a balanced reference case, and each row holds the change of offset from that case against the predicted change.
+     - None yet. Step 8 (lock bench and SPO rows).
+   * - R2
+     - The step from code 15 to 16 has sqrt(31) times the spread of one trim unit, so trim_lsb_mc fails on almost every run.
+     - high
+     - The sizing code holds LSB · (1 + 3 · sqrt(31) · sigma_u) plus any systematic step error to 0.5% of ICP, and 3 · sqrt(31) · sigma_u below 1.
+     - None yet. Step 4 (sizing and charge-pump schematic).
+   * - R3
+     - A code found at one temperature leaves about 27% of the untrimmed error at the other, which a bench that searches and measures at one temperature cannot see.
+     - high
+     - The search runs at the opposite temperature extreme and the mismatch is measured at the run's own with the code held, and the budget carries a 0.8% drift term.
+     - None yet. Step 7 (calibration routine and calib bench).
+   * - R4
+     - An even 2-D array has no centre slot for a single-unit device, so a correct trim array fails the geometry check on every landing.
+     - high
+     - bin\_ is a 1-D row or an odd by odd array with bit 0 in the centre, and ccm\_ refuses ratios in which more than one device has an odd unit count.
+     - The refused ratios by tests/test_mirror.py (test_two_odd_devices_refused). The 5-bit array through the geometry check: none yet, step 3 (binary-weighted array), after the check arrives in step 2.
+   * - R5
+     - The geometry check examined only the subcells that its sidecar named, so a missing, empty or stale sidecar passed with nothing checked.
+     - high
+     - Arrays and rings are found in the GDS by cell-name prefix, and the check fails when the sidecar is missing, unreadable, empty or differs from the GDS.
+     - None yet. Step 2 (geometry check).
+   * - R6
+     - A worst-of-three figure against a two-sided window lets 0.93 at one point hide 1.12 at another, and an offset ramp that ends before the flip voids the run.
+     - high
+     - Every bench prints a figure for each point of its sweep and signoff judges every value. The offset comes from a 14-step bisection over ±100 mV.
+     - None yet. The figure-code tests come with each bench, first in step 4 (iv, leak, pulse and trim benches).
+   * - R7
+     - ``make`` and ``make test`` each ran the sign-off, and fault builds ran it again, which does not fit 60 minutes on 2 cores.
+     - medium
+     - Each of ``make`` and ``make test`` runs the sign-off once, fault builds call ``make netlists layouts``, and the budget is a table of runs and measured seconds.
+     - The CI run, which prints the seconds of each stage with one sign-off under ``make test``, and the stage table of CI budget. Fault builds: none yet, step 2 (first faults).
+   * - R8
+     - The comparator's offset moves about 42 mV per fF of imbalance on an integrating node, so one-sided routing fails offset_systematic after extraction.
+     - high
+     - One half of the comparator is mirrored about the tail axis, SR latch and output wiring included, with CLK on the axis, and the sizing code reports the offset per fF.
+     - None yet. Step 6 (comparator).
+   * - R9
+     - An integration sized for 0.25 LSB at 12 mV took 5 to 7 us a calibration, run about 70 times a sign-off, and its swing condition could have no solution.
+     - medium
+     - The 2% is split into a printed budget, the integration time follows from the comparator's measured 3-sigma offset, and the swing condition is dropped.
+     - None yet. Step 4 prints the budget, step 7 (calib bench) brings the seconds per run and the code against code_ideal.
+   * - R10
+     - The steps of the order of work held days of work, the first of them six separately testable pieces.
+     - low
+     - Ten steps of about three hours, the first cell being kaot_cp_sink with a parametric layout.
+     - Step 1 by its own checks, the five pytest files and the CI run. Regenerating the sink from the sizing output: none yet, step 4.
+   * - R11
+     - With a 50 pF loop filter on VCTRL the 12 mV comparator offset stands for 1.04 uA (5.2% of ICP), while a calib bench without a loop filter passes.
+     - high
+     - The routine scales its integration time with the total capacitance on VCTRL, the datasheet says so, and one calib case runs with a 50 pF loop filter.
+     - None yet. Step 7 (calibration routine and calib bench).
+   * - R12
+     - A one-row A B B A pair passes the centroid check, but the comparator's mirror about the tail axis maps A onto A instead of onto B.
+     - high
+     - xcp\_ is two rows, A B above B A, held to point symmetry about its centre, and the mirror about its vertical centre line must map A onto B.
+     - None yet. Step 2 (geometry check), step 3 (cross-coupled pair) and step 6 (offset_systematic on the extracted comparator).
+   * - R13
+     - A signed SPO error with only an upper limit passes a change that is 60% short, missing or of the wrong sign.
+     - high
+     - Both spo figures are 100 · \|measured change − predicted change\| / \|predicted change\|, and the predictor fails on a zero or missing prediction.
+     - None yet. Step 8 (lock bench and SPO rows).
+   * - R14
+     - Code 16 is balanced, so an error of one sign has only 15 LSB, yet the plan counted all 31 and accepted a sizing that reaches about 2.5% trimmed mismatch.
+     - high
+     - 15 LSB must cover the 3-sigma untrimmed mismatch plus the largest systematic UP/DN error over every corner at -40 C and 85 C.
+     - None yet. Step 4 (sizing).
+   * - R15
+     - A 60 s loop-filter case inside the calib deck would run in all of its 70 runs, adding 4200 s to a 60-minute CI.
+     - medium
+     - A calib_loop bench of its own, judged at tt only by a row of the project's configuration and budgeted as one run.
+     - None yet. Step 7 (calibration).
+   * - R16
+     - Trim units at the UP source's current density mismatch by about 10%, so 3 · sqrt(31) · sigma_u reaches 1.7 and trim_monotonic_mc fails.
+     - high
+     - The units are sized by gate area at -40 C (about 50 um2 each for a 4% sigma), and the sizing code holds both conditions of R2 with the simulated gm/Id.
+     - None yet. Step 3 (trim array) and step 4 (sizing, with a Monte Carlo of one sized unit pair).
+   * - R17
+     - The budget carried 0.4% for quantisation and 0.2% for the comparator, while one step of the search can reach 0.5% and the comparator term 0.26%.
+     - medium
+     - The budget is quantisation 0.5, VCTRL 0.3, drift 0.8, comparator and switches 0.26 and margin 0.14, and the integration time uses the 3-sigma offset plus 2 mV with the test capacitor at its high corner.
+     - None yet. Step 4 (printed budget) and step 7 (calib code against code_ideal).
+   * - R18
+     - The op-amp's phase margin, good at the ends of the VCTRL range, falls to about 41 degrees where both input pairs conduct, around the 1.65 V of the calibration, and no DC row sees the ringing.
+     - medium
+     - An opamp bench measures the phase margin from 0.8 V to 2.5 V in 0.1 V steps at every corner, held at 45 degrees or more by a row of the project's configuration.
+     - None yet. Step 4 (charge-pump schematic with the op-amp).
+   * - R19
+     - The rule of 0.1 V of mirror margin bounds one edge of the cascode-gate window only, and a low PMOS cascode gate let the source droop 1.1% from 1.65 V to 2.5 V against the 0.3% budget.
+     - high
+     - The sizing code also bounds each output current's change from 1.65 V to the far end of its range by its share of the 0.3%, at every corner and at -40 C and 85 C.
+     - None yet for the fix. Step 4 (sizing and iv bench). ``make sink-dc`` reports both edges for the sink at a fixed VCASN (kaot_cp_sink datasheet, DC characterisation).
+   * - R20
+     - Under plain ngspice a ``reset`` draws a new mismatch sample, so a Pelgrom or trim-unit deck that resets between steps mixes samples.
+     - medium
+     - The project's own Monte Carlo decks change inputs with ``alter`` and ``option temp`` only and hold every sample as separate instances in one deck.
+     - None yet. Step 4 (Pelgrom measurement against the kit's constants).

@@ -9,7 +9,11 @@ KAOT is a Python layout library for SKY130 thick-oxide analog design. Its primit
 | `make` | creates .venv from python3 on first use, builds every netlist and layout, and runs the sign-off once |
 | `make test` | builds, runs pytest, runs the sign-off once, and prints signoff/pending |
 | `make netlists`, `make layouts`, `make signoff` | one stage each |
-| `make sink-dc` | the DC run of kaot_cp_sink at tt (see the kaot_cp_sink datasheet) |
+| `make sink-dc` | the DC runs of kaot_cp_sink at the five corners and at tt -40 C and 85 C, one build folder each (see the kaot_cp_sink datasheet) |
+| `make sink-dc-flat` | the same runs on a flat netlist written by hand, the second calculation of the sink's DC figures |
+| `make sink-dc-short-cascode` | the sink's output current with 0.5 um cascodes, the reason for their 1 um length |
+
+The corners keep the kit's names. Note that in this kit's model files the fs section is slow N and fast P for nfet_g5v0d10v5 and pfet_g5v0d10v5, the opposite of its header comment.
 
 `make test` is the test command that CI runs through `.ci/run`. Netlists go to build/netlist and layouts to build/gds. PDK_ROOT must name the folder that holds sky130A, and the build stops with a message when it does not, or when one of the tools below is missing.
 
@@ -34,7 +38,8 @@ These come with the machine image, not from a package registry. Debian serves ng
 | kaot/primitives | thick-oxide MOS (mos_), psub guard ring (ring_) and 1-D common-centroid mirror (ccm_) |
 | kaot/chargepump | kaot_cp_sink and its provisional sizes |
 | signoff | the locked specification, the sign-off configuration and the pending list |
-| docs | datasheets, the review table and the CI budget |
+| benches | ngspice decks |
+| doc | datasheets, the design review table and the CI budget, in reStructuredText |
 | tests | pytest, cases/ for inputs the project writes, fixtures/ for files taken from elsewhere |
 
 Open items stand in signoff/pending, one row each, and `make test` prints them.
