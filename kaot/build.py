@@ -1,39 +1,45 @@
-"""Writes the netlists and layouts of every cell: python -m kaot.build {netlists,layouts} [OUTDIR]."""
-
 import argparse
 import sys
 import time
 from pathlib import Path
 
-from kaot.chargepump.sink import NAME as SINK, Sink
+from kaot.chargepump.sink import NAME as SINK, SIZES, Sink, load_sizes
 from kaot.export import export
 
-CELLS = {SINK: Sink}
+CELLS = {SINK: (Sink, "sink")}
 
 
-def netlists(outdir):
+def _cells(sizes_path):
+    sizes = load_sizes(sizes_path)
+    for name, (cell, key) in CELLS.items():
+        yield name, cell(sizes[key])
+
+
+def netlists(outdir, sizes_path=SIZES):
     folder = Path(outdir) / "netlist"
     folder.mkdir(parents=True, exist_ok=True)
-    for name, cell in CELLS.items():
+    for name, cell in _cells(sizes_path):
         path = folder / f"{name}.spice"
-        path.write_text(f"* {name}, written by kaot.build from kaot/chargepump/sizes.json\n" + cell().spice())
+        path.write_text(f"* {name}, written by kaot.build from {Path(sizes_path).name}\n" + cell.spice())
         print(f"netlist {path}")
 
 
-def layouts(outdir):
+def layouts(outdir, sizes_path=SIZES):
     folder = Path(outdir) / "gds"
-    for name, cell in CELLS.items():
+    for name, cell in _cells(sizes_path):
         start = time.perf_counter()
-        path = export(cell().layout(), folder / f"{name}.gds")
+        path = export(cell.layout(), folder / f"{name}.gds")
         print(f"layout {path} in {time.perf_counter() - start:.2f} s")
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m kaot.build")
+    parser = argparse.ArgumentParser(prog="python -m kaot.build",
+                                     description="write the netlists or the layouts of every cell")
     parser.add_argument("stage", choices=("netlists", "layouts"))
     parser.add_argument("outdir", nargs="?", default="build")
+    parser.add_argument("--sizes", default=str(SIZES), help="sizes file (default: the committed one)")
     args = parser.parse_args(argv)
-    {"netlists": netlists, "layouts": layouts}[args.stage](args.outdir)
+    {"netlists": netlists, "layouts": layouts}[args.stage](args.outdir, args.sizes)
     return 0
 
 

@@ -1,5 +1,3 @@
-"""Small routing helpers on the laygo2 grids of kaot.tech.grids."""
-
 import numpy as np
 from laygo2.object.physical import Pin
 
@@ -12,11 +10,25 @@ def _span(pin):
 
 
 def track_index(axis, value):
-    """Index of the track of a one-element OneDimGrid at value, or None when value is off the tracks."""
+    """index of the track of a one-element OneDimGrid at value, or None when value is off the tracks"""
     pitch = int(axis.range[1] - axis.range[0])
     offset = int(axis.elements[0]) + int(axis.range[0])
     index, rest = divmod(int(value) - offset, pitch)
     return None if rest else index
+
+
+def track_below(axis, value):
+    """index of the last track of a one-element OneDimGrid at or below value"""
+    pitch = int(axis.range[1] - axis.range[0])
+    offset = int(axis.elements[0]) + int(axis.range[0])
+    return (int(value) - offset) // pitch
+
+
+def track_above(axis, value):
+    """index of the first track of a one-element OneDimGrid at or above value"""
+    pitch = int(axis.range[1] - axis.range[0])
+    offset = int(axis.elements[0]) + int(axis.range[0])
+    return -((offset - int(value)) // pitch)
 
 
 def _coordinate(axis, index):
@@ -25,7 +37,7 @@ def _coordinate(axis, index):
 
 
 def tracks_inside(grid, low, high, margin):
-    """Indices of the grid's vertical tracks whose centre lies in [low + margin, high - margin]."""
+    """indices of the grid's vertical tracks whose centre lies in [low + margin, high - margin]"""
     pitch = int(grid.vgrid.range[1] - grid.vgrid.range[0])
     first = (int(low) + margin - _coordinate(grid.vgrid, 0)) // pitch
     found = []
@@ -38,13 +50,13 @@ def tracks_inside(grid, low, high, margin):
 
 
 def first_track(grid, pin):
-    """The leftmost vertical track of the grid under a horizontal bar."""
+    """the leftmost vertical track of the grid under a horizontal bar"""
     (x0, _), (x1, _) = _span(pin)
     return tracks_inside(grid, x0, x1, 0)[0]
 
 
 def row_index(grid, pin):
-    """Horizontal track index of a bar pin; the bar must sit centred on a track."""
+    """horizontal track index of a bar pin, which must sit centred on a track"""
     low, high = _span(pin)
     centre = (low[1] + high[1]) // 2
     n = track_index(grid.hgrid, centre)
@@ -54,7 +66,7 @@ def row_index(grid, pin):
 
 
 def vertical_link(design, grid, pin_a, pin_b, choose=0):
-    """Join two horizontal bars by a wire on the grid's vertical layer, with a via at each end."""
+    """join two horizontal bars by a wire on the grid's vertical layer, with a via at each end"""
     (ax0, _), (ax1, _) = _span(pin_a)
     (bx0, _), (bx1, _) = _span(pin_b)
     cut = _via(grid)
@@ -68,12 +80,33 @@ def vertical_link(design, grid, pin_a, pin_b, choose=0):
 
 
 def horizontal_link(design, grid, pin, m_to, via_end=True):
-    """Extend a horizontal bar along its track to vertical track m_to, with a via there."""
+    """extend a horizontal bar along its track to vertical track m_to, with a via there"""
     (x0, _), (x1, _) = _span(pin)
     n = row_index(grid, pin)
     inside = tracks_inside(grid, x0, x1, 0)
-    m_from = inside[0] if _coordinate(grid.vgrid, m_to) < x0 else inside[-1]
+    if not inside:
+        raise ValueError(f"bar {pin.netname} covers no vertical track of {grid.name}")
+    x_to = _coordinate(grid.vgrid, m_to)
+    if x0 <= x_to <= x1:
+        raise ValueError(f"track {m_to} of {grid.name} lies under bar {pin.netname}, so there is nothing to extend")
+    m_from = inside[0] if x_to < x0 else inside[-1]
     return design.route(grid=grid, mn=[[m_from, n], [m_to, n]], via_tag=[False, via_end])
+
+
+def side_link(design, bars, joins, pin_a, pin_b, column):
+    """join two bars through a vertical wire on column, a track of the joins grid beside both
+
+    Each bar is extended along its own track on the bars grid, whose vertical tracks must
+    include the column, and the vertical wire drops a via onto each extension.
+    """
+    x = _coordinate(joins.vgrid, column)
+    m = track_index(bars.vgrid, x)
+    if m is None:
+        raise ValueError(f"column {column} of {joins.name} is not a vertical track of {bars.name}")
+    for pin in (pin_a, pin_b):
+        horizontal_link(design, bars, pin, m, via_end=False)
+    na, nb = row_index(joins, pin_a), row_index(joins, pin_b)
+    return design.route(grid=joins, mn=[[column, na], [column, nb]], via_tag=[True, True])
 
 
 def _via(grid):
@@ -81,6 +114,6 @@ def _via(grid):
 
 
 def label(design, net, pin, layer=None):
-    """A port of the top cell, labelled on the metal of the given pin shape."""
+    """a port of the top cell, labelled on the metal of the given pin shape"""
     metal = layer or pin.layer[0]
     design.append(Pin(xy=np.asarray(pin.xy), layer=[metal, "pin"], netname=net, name=f"port_{net}"))

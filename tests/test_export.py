@@ -197,8 +197,8 @@ def test_mirrors_with_other_drains_are_two_cells(tmp_path):
                        (second.template().generate(name="m1"), [0, 10]))
     layout = read(export(design, tmp_path / "pair.gds"))
     assert first.cellname != second.cellname
-    assert cell_labels(layout, first.cellname) == {"XA", "XB", "G", "S"}
-    assert cell_labels(layout, second.cellname) == {"BIAS", "OUT", "G", "S"}
+    assert cell_labels(layout, first.cellname) == {"XA", "XB", "G", "S", "B"}
+    assert cell_labels(layout, second.cellname) == {"BIAS", "OUT", "G", "S", "B"}
 
 
 def test_same_parameters_give_one_cell(tmp_path):

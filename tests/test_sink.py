@@ -1,12 +1,18 @@
 import copy
+import json
+from pathlib import Path
 
 import klayout.db as kdb
 import pytest
 
 from kaot.chargepump.sink import NAME, PORTS, Sink, load_sizes
 from kaot.export import export
+from kaot.primitives.row import max_width
 from kaot.tech.layers import DRAWING, LABEL
 from kaot.tech.rules import RuleError
+from tests.test_mos import parse_devices
+
+SIZE_GRID = json.loads((Path(__file__).parent / "cases" / "sink_size_grid.json").read_text())
 
 
 @pytest.fixture(scope="module")
@@ -50,9 +56,9 @@ def test_device_layers(sink_gds):
     sink = Sink()
     for name in (sink.mirror.cellname, sink.cascode.cellname):
         layers = layers_of(sink_gds, sink_gds.cell(name))
-        for layer in ("diff", "poly", "nsdm", "hvi", "hvntm", "licon1", "npc", "li1", "mcon", "met1"):
+        for layer in ("diff", "tap", "poly", "nsdm", "psdm", "hvi", "hvntm", "licon1", "npc", "li1", "mcon", "met1"):
             assert DRAWING[layer] in layers, (name, layer)
-        assert DRAWING["psdm"] not in layers and DRAWING["nwell"] not in layers
+        assert DRAWING["nwell"] not in layers
     ring = layers_of(sink_gds, sink_gds.cell(sink.ring.cellname))
     for layer in ("tap", "psdm", "licon1", "li1", "mcon", "met1"):
         assert DRAWING[layer] in ring
@@ -65,8 +71,8 @@ def test_port_labels(sink_gds):
     assert top["VSS"] == LABEL["met1"]
     for port in ("IREF", "OUT", "VCASN"):
         assert top[port] == LABEL["met2"]
-    assert set(labels_of(sink_gds, sink_gds.cell(sink.mirror.cellname))) == {"XA", "XB", "G", "S"}
-    assert set(labels_of(sink_gds, sink_gds.cell(sink.cascode.cellname))) == {"D", "G", "S"}
+    assert set(labels_of(sink_gds, sink_gds.cell(sink.mirror.cellname))) == {"XA", "XB", "G", "S", "B"}
+    assert set(labels_of(sink_gds, sink_gds.cell(sink.cascode.cellname))) == {"D", "G", "S", "B"}
     assert set(labels_of(sink_gds, sink_gds.cell(sink.ring.cellname))) == {"B"}
 
 
@@ -77,9 +83,51 @@ def test_schematic_ports_and_devices():
     assert instances == ["XMIRROR", "XCASA", "XCASB"]
 
 
-def test_short_cascode_refused_before_export(tmp_path):
+@pytest.mark.parametrize("case", sorted(SIZE_GRID))
+def test_size_grid_builds(case, tmp_path):
+    sizes = SIZE_GRID[case]
+    sink = Sink(sizes)
+    path = export(sink.layout(), tmp_path / f"{NAME}.gds")
+    layout = kdb.Layout()
+    layout.read(str(path))
+    assert [cell.name for cell in layout.top_cells()] == [NAME]
+    assert set(labels_of(layout, layout.cell(NAME))) == set(PORTS)
+
+    mirror, cascode = sizes["mirror"], sizes["cascode"]
+    devices = parse_devices(sink.spice())
+    unit = mirror["units"] * mirror["unit_fingers"]
+    assert devices == [
+        ("nfet_g5v0d10v5", mirror["w"] / 1000, mirror["l"] / 1000, unit),
+        ("nfet_g5v0d10v5", mirror["w"] / 1000, mirror["l"] / 1000, unit),
+        ("nfet_g5v0d10v5", mirror["w"] / 1000, mirror["l"] / 1000, 2 * mirror["dummies"] * mirror["unit_fingers"]),
+        ("nfet_g5v0d10v5", cascode["w"] / 1000, cascode["l"] / 1000, cascode["fingers"]),
+    ]
+
+
+def test_size_grid_spans_the_legal_range():
+    mirrors = [case["mirror"] for case in SIZE_GRID.values()]
+    cascodes = [case["cascode"] for case in SIZE_GRID.values()]
+    assert len(SIZE_GRID) >= 20
+    for part in (mirrors, cascodes):
+        assert min(size["w"] for size in part) == 420
+        assert max(size["w"] for size in part) == max_width("nfet_g5v0d10v5")
+        assert min(size["l"] for size in part) == 500
+        assert max(size["l"] for size in part) == 20200
+    assert min(size["fingers"] for size in cascodes) == 1
+    assert any(case["mirror"] != case["cascode"] for case in SIZE_GRID.values())
+
+
+def test_short_cascode_refused_before_export():
     sizes = copy.deepcopy(load_sizes()["sink"])
-    sizes["cascode"]["l"] = 450
+    sizes["cascode"]["l"] = 495
     with pytest.raises(RuleError, match=r"^l: .*poly\.13"):
-        export(Sink(sizes).layout(), tmp_path / "bad.gds")
-    assert not (tmp_path / "bad.gds").exists()
+        Sink(sizes)
+    sizes["cascode"]["l"] = 500
+    Sink(sizes)
+
+
+def test_odd_mirror_units_refused():
+    sizes = copy.deepcopy(load_sizes()["sink"])
+    sizes["mirror"]["units"] = 3
+    with pytest.raises(RuleError, match=r"^ratio: "):
+        Sink(sizes)

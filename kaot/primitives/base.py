@@ -66,6 +66,15 @@ def um(nm):
     return f"{nm / 1000:.4f}".rstrip("0").rstrip(".")
 
 
+def device_line(name, nodes, device, w, l, fingers):
+    """one kit device with its fingers as both mult and m
+
+    The kit's models scale their mismatch with mult, and ngspice and LVS multiply by m,
+    so the kit's own symbols write both.
+    """
+    return f"{name} {nodes} sky130_fd_pr__{device} W={um(w)} L={um(l)} mult={fingers} m={fingers}"
+
+
 def dimension(nm):
     """a length in nm as a name token in um, with p for the point (2500 gives 2p5)"""
     return um(nm).replace(".", "p")

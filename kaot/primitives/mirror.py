@@ -1,12 +1,14 @@
-"""1-D common-centroid current mirror (ccm_)."""
+import re
 
-from kaot.primitives.base import Primitive, cell_name, device_code, dimension, um
+from kaot.primitives.base import Primitive, cell_name, device_code, device_line, dimension
 from kaot.primitives.row import Row, check_device, draw
 from kaot.tech.rules import RuleError
 
+NET = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
+
 
 def centroid_pattern(counts):
-    """Unit order of a symmetric 1-D array whose device centroids coincide.
+    """unit order of a symmetric 1-D array whose device centroids coincide
 
     Each half holds half of every device's units, spread evenly, and the one device
     with an odd count (if any) takes the centre slot.
@@ -44,6 +46,8 @@ class Mirror(Primitive):
         drains = list(drains or [f"D{k}" for k in range(len(ratio))])
         if len(drains) != len(ratio) or len(set(drains)) != len(drains) or set(drains) & {"G", "S", "B"}:
             raise RuleError(f"drains: {drains!r} must name each device once, other than G, S and B")
+        if not all(isinstance(drain, str) and NET.fullmatch(drain) for drain in drains):
+            raise RuleError(f"drains: {drains!r} must be net names of letters, digits and underscores")
         self.device, self.w, self.l = device, w, l
         self.unit_fingers, self.ratio, self.dummies, self.drains = unit_fingers, tuple(ratio), dummies, drains
         self.pattern = centroid_pattern(list(ratio))
@@ -52,7 +56,7 @@ class Mirror(Primitive):
                                   f"u{unit_fingers}", "r" + "x".join(map(str, ratio)), f"d{dummies}", *drains)
 
     def units(self):
-        """Drain net of every unit from left to right, dummies as None."""
+        """drain net of every unit from left to right, dummies as None"""
         middle = [self.drains[k] for k in self.pattern]
         return [None] * self.dummies + middle + [None] * self.dummies
 
@@ -67,9 +71,7 @@ class Mirror(Primitive):
         return draw(row)
 
     def devices(self):
-        model = f"sky130_fd_pr__{self.device} W={um(self.w)} L={um(self.l)}"
-        lines = []
-        for k, drain in enumerate(self.drains):
-            lines.append(f"XM{k} {drain} G S B {model} m={self.ratio[k] * self.unit_fingers}")
-        lines.append(f"XDUMMY S S S B {model} m={2 * self.dummies * self.unit_fingers}")
+        lines = [device_line(f"XM{k}", f"{drain} G S B", self.device, self.w, self.l, self.ratio[k] * self.unit_fingers)
+                 for k, drain in enumerate(self.drains)]
+        lines.append(device_line("XDUMMY", "S S S B", self.device, self.w, self.l, 2 * self.dummies * self.unit_fingers))
         return lines

@@ -1,14 +1,12 @@
-"""Thick-oxide MOS template (mos_)."""
-
-from kaot.primitives.base import Primitive, cell_name, device_code, dimension, um
+from kaot.primitives.base import Primitive, cell_name, device_code, device_line, dimension
 from kaot.primitives.row import Row, check_device, draw
 
 
 class Mos(Primitive):
-    """nfet_g5v0d10v5 or pfet_g5v0d10v5 with w per finger and l in nm.
+    """nfet_g5v0d10v5 or pfet_g5v0d10v5 with w per finger and l in nm
 
-    Columns alternate source and drain from the left. The source strap runs below the
-    row and the drain and gate straps above it, so the drain can be reached from the
+    Columns alternate source and drain from the left. The body and source bars run below
+    the row and the drain and gate bars above it, so the drain can be reached from the
     top without crossing the source.
     """
 
@@ -25,4 +23,4 @@ class Mos(Primitive):
         return draw(row)
 
     def devices(self):
-        return [f"XM0 D G S B sky130_fd_pr__{self.device} W={um(self.w)} L={um(self.l)} m={self.fingers}"]
+        return [device_line("XM0", "D G S B", self.device, self.w, self.l, self.fingers)]

@@ -1,19 +1,19 @@
-"""Closed guard ring of tap with li1 and met1 straps (ring_)."""
-
 from laygo2.object.physical import Pin, Rect
 
 from kaot.primitives.base import Primitive, cell_name, dimension
 from kaot.primitives.row import cut_centres
-from kaot.tech import rules as r
+from kaot.tech import rules
 from kaot.tech.grids import TRACK
 
 KINDS = ("psub",)
 TAP = TRACK
-STRAP = 290
+
+# li1 and met1 straps over the contact row, as wide as met1 must be around an mcon
+STRAP = rules.MCON_SIZE.nm + 2 * rules.MET1_MCON_ENCLOSE_END.nm
 
 
 class Ring(Primitive):
-    """A ring of tap, one track wide, around an inner box of width by height nm.
+    """a ring of tap, one track wide, around an inner box of width by height nm
 
     The inner box starts one track from the lower-left corner, so a template placed
     there stays on the placement grid. The tap, li1 and met1 rings are each drawn as
@@ -24,10 +24,10 @@ class Ring(Primitive):
 
     def __init__(self, kind, width, height):
         if kind not in KINDS:
-            raise r.RuleError(f"kind: {kind!r} is not one of {', '.join(KINDS)}")
+            raise rules.RuleError(f"kind: {kind!r} is not one of {', '.join(KINDS)}")
         for name, value in (("width", width), ("height", height)):
             if value <= 0 or value % TRACK:
-                raise r.RuleError(f"{name}: {value} nm must be a positive whole number of {TRACK} nm tracks")
+                raise rules.RuleError(f"{name}: {value} nm must be a positive whole number of {TRACK} nm tracks")
         self.kind, self.width, self.height = kind, width, height
         self.cellname = cell_name("ring", kind, f"w{dimension(width)}", f"h{dimension(height)}")
 
@@ -36,7 +36,7 @@ class Ring(Primitive):
 
     def draw(self):
         outer_w, outer_h = self.outer()
-        el = {}
+        elements = {}
 
         def ring(layer, inset, band):
             x0, y0, x1, y1 = inset, inset, outer_w - inset, outer_h - inset
@@ -47,35 +47,35 @@ class Ring(Primitive):
                 "e": (x1 - band, y0, x1, y1),
             }
             for side, (a, b, c, d) in sides.items():
-                el[f"{layer}_{side}"] = Rect(xy=[[a, b], [c, d]], layer=[layer, "drawing"], netname="B")
+                elements[f"{layer}_{side}"] = Rect(xy=[[a, b], [c, d]], layer=[layer, "drawing"], netname="B")
 
-        implant = r.IMPLANT_ENCLOSE_DIFF.nm
+        implant = rules.IMPLANT_ENCLOSE_DIFF.nm
         ring("tap", 0, TAP)
         ring("psdm", -implant, TAP + 2 * implant)
         strap_inset = (TAP - STRAP) // 2
         ring("li1", strap_inset, STRAP)
         ring("met1", strap_inset, STRAP)
-        el["hvi"] = Rect(xy=[[-implant, -implant], [outer_w + implant, outer_h + implant]], layer=["hvi", "drawing"])
-        el["boundary"] = Rect(xy=[[0, 0], [outer_w, outer_h]], layer=["prbndry", "drawing"])
+        elements["hvi"] = Rect(xy=[[-implant, -implant], [outer_w + implant, outer_h + implant]], layer=["hvi", "drawing"])
+        elements["boundary"] = Rect(xy=[[0, 0], [outer_w, outer_h]], layer=["prbndry", "drawing"])
 
         # contacts along the centre line, one in each corner square and none closer to it than a cut space
         centre = TAP // 2
-        licon = r.LICON_SIZE.nm // 2
-        mcon = r.MCON_SIZE.nm // 2
+        licon = rules.LICON_SIZE.nm // 2
+        mcon = rules.MCON_SIZE.nm // 2
         cut = 0
-        for cuts, size, space, layer in ((licon, r.LICON_SIZE.nm, r.LICON_SPACE.nm, "licon1"),
-                                         (mcon, r.MCON_SIZE.nm, r.MCON_SPACE.nm, "mcon")):
+        for cuts, size, space, layer in ((licon, rules.LICON_SIZE.nm, rules.LICON_SPACE.nm, "licon1"),
+                                         (mcon, rules.MCON_SIZE.nm, rules.MCON_SPACE.nm, "mcon")):
             along_x = cut_centres(0, outer_w, size, space, TAP // 2 - cuts)
             along_y = cut_centres(TAP, outer_h - TAP, size, space, space)
             points = [(x, centre) for x in along_x] + [(x, outer_h - centre) for x in along_x]
             points += [(centre, y) for y in along_y] + [(outer_w - centre, y) for y in along_y]
             for x, y in points:
-                el[f"cut{cut}"] = Rect(xy=[[x - cuts, y - cuts], [x + cuts, y + cuts]], layer=[layer, "drawing"])
+                elements[f"cut{cut}"] = Rect(xy=[[x - cuts, y - cuts], [x + cuts, y + cuts]], layer=[layer, "drawing"])
                 cut += 1
 
         pins = {"B": Pin(xy=[[strap_inset, strap_inset], [outer_w - strap_inset, strap_inset + STRAP]],
                          layer=["met1", "pin"], netname="B")}
-        return el, pins, (outer_w, outer_h)
+        return elements, pins, (outer_w, outer_h)
 
     def devices(self):
         return []

@@ -1,31 +1,27 @@
-"""One row of gate fingers on a shared diffusion, the drawing behind mos_ and ccm_."""
-
 from dataclasses import dataclass, field
 
 import numpy as np
 from laygo2.object.physical import Pin, Rect
 
-from kaot.tech import rules as r
-from kaot.tech.grids import TRACK
+from kaot.tech import rules
+from kaot.tech.grids import TRACK, WIDTH
 from kaot.tech.rules import require, snap
 
 DEVICES = ("nfet_g5v0d10v5", "pfet_g5v0d10v5")
 
-# kit model limits of the thick-oxide devices
-MODEL_W_MIN = 420
-MODEL_W_MAX = 100000
-MODEL_L_MAX = 20000
+# distance from the template edge to diffusion and tap: the marker or well around them, rounded up
+EDGE_N = snap(max(rules.HVNTM_ENCLOSE_NDIFF.nm, rules.IMPLANT_ENCLOSE_DIFF.nm) + 15)
+EDGE_P = snap(max(rules.NWELL_ENCLOSE_MV_PDIFF.nm, rules.NWELL_ENCLOSE_MV_NTAP.nm) + 5)
 
-MET1_COLUMN = r.VIA_SIZE.nm + 2 * r.MET1_VIA_ENCLOSE.nm
-MET2_BAR = 300
-BAR_CLEARANCE = 300
-EDGE_N = snap(r.HVNTM_ENCLOSE_NDIFF.nm, up=True) + 15
-EDGE_P = snap(r.NWELL_ENCLOSE_MV_PDIFF.nm, up=True) + 5
+# the body tap strip holds one row of licons with the diffusion enclosure in the short direction
+TAP_HEIGHT = rules.LICON_SIZE.nm + 2 * rules.LICON_DIFF_ENCLOSE_END.nm
+
+BODY = "B"
 
 
 @dataclass
 class Row:
-    """A finger row: columns[i] is the net of source/drain column i, gates[j] the net of finger j."""
+    """a finger row: columns[i] is the net of source/drain column i, gates[j] the net of finger j"""
 
     device: str
     w: int
@@ -37,28 +33,33 @@ class Row:
 
 
 def check_device(device, w, l, fingers):
-    """Refuse parameters that the kit or the rules do not allow, naming the parameter."""
+    """refuse parameters that the kit or the rules do not allow, naming the parameter"""
     if device not in DEVICES:
-        raise r.RuleError(f"device: {device!r} is not one of {', '.join(DEVICES)}")
+        raise rules.RuleError(f"device: {device!r} is not one of {', '.join(DEVICES)}")
     if not isinstance(fingers, (int, np.integer)) or fingers < 1:
-        raise r.RuleError(f"fingers: {fingers!r} must be a whole number of at least 1")
-    require(l >= r.GATE_LENGTH_MV.nm, "l", r.GATE_LENGTH_MV, f"l = {l} nm")
-    require(w >= r.DIFF_WIDTH_MV.nm, "w", r.DIFF_WIDTH_MV, f"w = {w} nm")
-    if w < MODEL_W_MIN or w > MODEL_W_MAX:
-        raise r.RuleError(f"w: {w} nm per finger is outside the kit model range {MODEL_W_MIN} to {MODEL_W_MAX} nm")
-    if l > MODEL_L_MAX:
-        raise r.RuleError(f"l: {l} nm is above the kit model range of {MODEL_L_MAX} nm")
-    if w % r.GRID.nm or l % r.GRID.nm:
-        raise r.RuleError(f"w, l: {w} and {l} nm must lie on the {r.GRID.nm} nm grid ({r.GRID.name})")
+        raise rules.RuleError(f"fingers: {fingers!r} must be a whole number of at least 1")
+    require(l >= rules.GATE_LENGTH_MV.nm, "l", rules.GATE_LENGTH_MV, f"l = {l} nm")
+    require(w >= rules.DIFF_WIDTH_MV.nm, "w", rules.DIFF_WIDTH_MV, f"w = {w} nm")
+    require(w >= rules.MODEL_W_MIN.nm, "w", rules.MODEL_W_MIN, f"w = {w} nm")
+    require(w <= rules.MODEL_W_MAX.nm, "w", rules.MODEL_W_MAX, f"w = {w} nm")
+    require(l <= rules.MODEL_L_MAX.nm, "l", rules.MODEL_L_MAX, f"l = {l} nm")
+    if w % rules.GRID.nm or l % rules.GRID.nm:
+        raise rules.RuleError(f"w, l: {w} and {l} nm must lie on the {rules.GRID.nm} nm grid ({rules.GRID.name})")
+    require(w <= max_width(device), "w", latchup_rule(device),
+            f"w = {w} nm puts the far diffusion edge more than {rules.LATCHUP_NDIFF.nm} nm from the body tap")
+
+
+def latchup_rule(device):
+    return rules.LATCHUP_NDIFF if device.startswith("nfet") else rules.LATCHUP_PDIFF
 
 
 def finger_pitch(l):
-    """Column pitch: a contact between two gates, rounded up to whole routing tracks."""
+    """column pitch: a contact between two gates, rounded up to whole routing tracks"""
     # one grid step spare, because a gate of odd length sits half a step off centre
-    least = l + r.LICON_SIZE.nm + 2 * r.LICON_GATE_SPACE.nm + r.GRID.nm
-    least = max(least, l + r.POLY_SPACE.nm + 2 * r.LICON_POLY_ENCLOSE.nm)
-    least = max(least, l + r.LICON_SIZE.nm + 2 * r.LICON_DIFF_ENCLOSE.nm)
-    least = max(least, l + r.DIFF_EXTEND_GATE.nm)
+    least = l + rules.LICON_SIZE.nm + 2 * rules.LICON_GATE_SPACE.nm + rules.GRID.nm
+    least = max(least, l + rules.POLY_SPACE.nm + 2 * rules.LICON_POLY_ENCLOSE.nm)
+    least = max(least, l + rules.LICON_SIZE.nm + 2 * rules.LICON_DIFF_ENCLOSE.nm)
+    least = max(least, l + rules.DIFF_EXTEND_GATE.nm)
     return -(-least // TRACK) * TRACK
 
 
@@ -67,7 +68,7 @@ def _rect(elements, key, x0, y0, x1, y1, layer, netname=None):
 
 
 def cut_centres(low, high, size, space, margin):
-    """Centres of as many cuts as fit between low and high with the given end margin."""
+    """centres of as many cuts as fit between low and high with the given end margin"""
     room = high - low - 2 * margin
     count = max(1, (room + space) // (size + space))
     span = count * size + (count - 1) * space
@@ -76,7 +77,7 @@ def cut_centres(low, high, size, space, margin):
 
 
 def runs(nets):
-    """Maximal runs of equal neighbours, as (net, first, last) index triples."""
+    """maximal runs of equal neighbours, as (net, first, last) index triples"""
     found = []
     for index, net in enumerate(nets):
         if found and found[-1][0] == net and found[-1][2] == index - 1:
@@ -86,11 +87,37 @@ def runs(nets):
     return found
 
 
+def _stack(device, down_count):
+    """heights of the lower part of a row: (tap bottom, tap centre, diffusion bottom, bar centres)"""
+    is_n = device.startswith("nfet")
+    edge = EDGE_N if is_n else EDGE_P
+    tap_y0 = edge
+    tap_centre = tap_y0 + TAP_HEIGHT // 2
+    tap_space = rules.NDIFF_PTAP_SPACE_MV.nm if is_n else rules.DIFF_TAP_SPACE.nm
+
+    # the body bar takes the lowest track and the other lower bars follow it
+    bars = [TRACK // 2 + k * TRACK for k in range(down_count)]
+    diff_y0 = max(tap_y0 + TAP_HEIGHT + tap_space, bars[-1] + TRACK // 2, edge + rules.POLY_EXTEND_GATE.nm)
+    return tap_y0, tap_centre, snap(diff_y0), bars
+
+
+def max_width(device, down_count=2):
+    """widest finger whose far diffusion edge the row's own body tap still reaches (LU.2, LU.3)
+
+    Every row so far has the body bar and one more below the diffusion, hence the default.
+    draw() checks the row's own count.
+    """
+    _, tap_centre, diff_y0, _ = _stack(device, down_count)
+    return latchup_rule(device).nm - (diff_y0 - tap_centre)
+
+
 def draw(row):
-    """Draw the row. Returns (elements, pins, size) in nm with the origin at the lower left."""
+    """draw the row, returning (elements, pins, size) in nm with the origin at the lower left"""
     nf = len(row.gates)
     if len(row.columns) != nf + 1:
-        raise r.RuleError(f"columns: {len(row.columns)} columns given for {nf} fingers")
+        raise rules.RuleError(f"columns: {len(row.columns)} columns given for {nf} fingers")
+    if BODY in row.columns or BODY in row.gates or BODY in row.up:
+        raise rules.RuleError(f"columns, gates: net {BODY} is the body tap's own")
     check_device(row.device, row.w, row.l, nf)
     is_n = row.device.startswith("nfet")
     pitch = finger_pitch(row.l)
@@ -98,23 +125,20 @@ def draw(row):
 
     nets = list(dict.fromkeys(list(row.order) + list(row.columns) + list(row.gates)))
     up_nets = [net for net in nets if net in row.up]
-    down_nets = [net for net in nets if net not in row.up]
+    down_nets = [BODY] + [net for net in nets if net not in row.up]
 
-    # vertical stack
-    half = TRACK // 2
-    bar_y = {}
-    for k, net in enumerate(down_nets):
-        bar_y[net] = half + (len(down_nets) - 1 - k) * TRACK
-    lowest_diff = edge + r.POLY_EXTEND_GATE.nm
-    y_d0 = snap(lowest_diff)
-    if down_nets:
-        y_d0 = max(y_d0, snap(half + (len(down_nets) - 1) * TRACK + BAR_CLEARANCE))
+    # vertical stack: body tap and lower bars, diffusion, poly contacts, upper bars
+    tap_y0, tap_centre, y_d0, lower = _stack(row.device, len(down_nets))
+    bar_y = dict(zip(down_nets, lower))
     y_d1 = y_d0 + row.w
-    y_pc = y_d1 + _gate_contact_rise()
-    first_up = -(-(y_pc + BAR_CLEARANCE - half) // TRACK) * TRACK + half
+    require(y_d1 - tap_centre <= latchup_rule(row.device).nm, "w", latchup_rule(row.device),
+            f"w = {row.w} nm puts the far diffusion edge {y_d1 - tap_centre} nm from the body tap")
+    y_pc = y_d1 + _gate_contact_rise(is_n)
+    half = TRACK // 2
+    first_up = -(-(y_pc + rules.ROW_BAR_CLEARANCE.nm - half) // TRACK) * TRACK + half
     for k, net in enumerate(up_nets):
         bar_y[net] = first_up + k * TRACK
-    top = (bar_y[up_nets[-1]] + half) if up_nets else (y_pc + r.LICON_SIZE.nm // 2 + edge)
+    top = (bar_y[up_nets[-1]] + half) if up_nets else (y_pc + rules.LICON_SIZE.nm // 2 + edge)
     top = -(-top // TRACK) * TRACK
 
     # horizontal stack
@@ -128,86 +152,117 @@ def draw(row):
     gate_x0 = [snap(x - row.l / 2, up=False) for x in gate_x]
     width = -(-(diff_x1 + edge) // TRACK) * TRACK
 
-    el = {}
-    _rect(el, "diff", diff_x0, y_d0, diff_x1, y_d1, "diff")
-    implant = r.IMPLANT_ENCLOSE_DIFF.nm
-    _rect(el, "sdm", diff_x0 - implant, y_d0 - implant, diff_x1 + implant, y_d1 + implant, "nsdm" if is_n else "psdm")
+    elements = {}
+    _rect(elements, "diff", diff_x0, y_d0, diff_x1, y_d1, "diff")
+    implant = rules.IMPLANT_ENCLOSE_DIFF.nm
+    _rect(elements, "sdm", diff_x0 - implant, y_d0 - implant, diff_x1 + implant, y_d1 + implant,
+          "nsdm" if is_n else "psdm")
     if is_n:
-        grow = r.HVNTM_ENCLOSE_NDIFF.nm
-        extra = max(0, (r.HVNTM_WIDTH.nm - (row.w + 2 * grow) + 1) // 2)
-        extra = snap(extra)
-        _rect(el, "hvntm", diff_x0 - grow, y_d0 - grow - extra, diff_x1 + grow, y_d1 + grow + extra, "hvntm")
+        grow = rules.HVNTM_ENCLOSE_NDIFF.nm
+        extra = snap(max(0, (rules.HVNTM_WIDTH.nm - (row.w + 2 * grow) + 1) // 2))
+        _rect(elements, "hvntm", diff_x0 - grow, y_d0 - grow - extra, diff_x1 + grow, y_d1 + grow + extra, "hvntm")
     else:
-        grow = r.NWELL_ENCLOSE_MV_PDIFF.nm
-        _rect(el, "nwell", diff_x0 - grow, y_d0 - grow, diff_x1 + grow, y_d1 + grow, "nwell")
-    _rect(el, "hvi", 0, 0, width, top, "hvi")
-    _rect(el, "boundary", 0, 0, width, top, "prbndry")
+        grow = rules.NWELL_ENCLOSE_MV_PDIFF.nm
+        _rect(elements, "nwell", diff_x0 - grow, tap_y0 - grow, diff_x1 + grow, y_d1 + grow, "nwell")
+    _rect(elements, "hvi", 0, 0, width, top, "hvi")
+    _rect(elements, "boundary", 0, 0, width, top, "prbndry")
 
     # gates, poly bars, poly contacts and the li1 gate straps
-    pc = r.LICON_SIZE.nm // 2
-    bar = pc + r.LICON_POLY_ENCLOSE.nm
+    pc = rules.LICON_SIZE.nm // 2
+    bar = pc + rules.LICON_POLY_ENCLOSE.nm
     for j, (x, left) in enumerate(zip(gate_x, gate_x0)):
-        _rect(el, f"gate{j}", left, y_d0 - r.POLY_EXTEND_GATE.nm, left + row.l, y_pc + bar, "poly")
-        _rect(el, f"pc{j}", x - pc, y_pc - pc, x + pc, y_pc + pc, "licon1")
+        _rect(elements, f"gate{j}", left, y_d0 - rules.POLY_EXTEND_GATE.nm, left + row.l, y_pc + bar, "poly")
+        _rect(elements, f"pc{j}", x - pc, y_pc - pc, x + pc, y_pc + pc, "licon1")
     for k, (net, first, last) in enumerate(runs(row.gates)):
-        _rect(el, f"polybar{k}", gate_x0[first], y_pc - bar, gate_x0[last] + row.l, y_pc + bar, "poly")
-        reach = pc + r.LI_LICON_ENCLOSE_END.nm
-        _rect(el, f"gateli{k}", gate_x[first] - reach, y_pc - pc, gate_x[last] + reach, y_pc + pc, "li1", net)
-    npc = pc + r.NPC_LICON_ENCLOSE.nm
-    _rect(el, "npc", gate_x[0] - npc, y_pc - npc, gate_x[-1] + npc, y_pc + npc, "npc")
+        _rect(elements, f"polybar{k}", gate_x0[first], y_pc - bar, gate_x0[last] + row.l, y_pc + bar, "poly")
+        reach = pc + rules.LI_LICON_ENCLOSE_END.nm
+        _rect(elements, f"gateli{k}", gate_x[first] - reach, y_pc - pc, gate_x[last] + reach, y_pc + pc, "li1", net)
+    npc = pc + rules.MAGIC_NPC_GROWTH.nm
+    _rect(elements, "npc", gate_x[0] - npc, y_pc - npc, gate_x[-1] + npc, y_pc + npc, "npc")
 
     # source and drain contacts
-    licon_low = y_d0 + r.LICON_DIFF_ENCLOSE_END.nm
-    licon_high = y_d1 - r.LICON_DIFF_ENCLOSE_END.nm
-    licon_y = cut_centres(licon_low, licon_high, r.LICON_SIZE.nm, r.LICON_SPACE.nm, 0)
-    li_y0 = licon_y[0] - pc - r.LI_LICON_ENCLOSE_END.nm
-    li_y1 = licon_y[-1] + pc + r.LI_LICON_ENCLOSE_END.nm
-    mcon_y = cut_centres(li_y0, li_y1, r.MCON_SIZE.nm, r.MCON_SPACE.nm, 0)
-    cover = pc + r.MET1_MCON_ENCLOSE_END.nm
+    licon_low = y_d0 + rules.LICON_DIFF_ENCLOSE_END.nm
+    licon_high = y_d1 - rules.LICON_DIFF_ENCLOSE_END.nm
+    licon_y = cut_centres(licon_low, licon_high, rules.LICON_SIZE.nm, rules.LICON_SPACE.nm, 0)
+    li_y0 = licon_y[0] - pc - rules.LI_LICON_ENCLOSE_END.nm
+    li_y1 = licon_y[-1] + pc + rules.LI_LICON_ENCLOSE_END.nm
+    mcon_y = cut_centres(li_y0, li_y1, rules.MCON_SIZE.nm, rules.MCON_SPACE.nm, 0)
+    cover = pc + rules.MET1_MCON_ENCLOSE_END.nm
     for i, (x, net) in enumerate(zip(column_x, row.columns)):
         for k, y in enumerate(licon_y):
-            _rect(el, f"licon{i}_{k}", x - pc, y - pc, x + pc, y + pc, "licon1")
-        _rect(el, f"sdli{i}", x - pc, li_y0, x + pc, li_y1, "li1", net)
+            _rect(elements, f"licon{i}_{k}", x - pc, y - pc, x + pc, y + pc, "licon1")
+        _rect(elements, f"sdli{i}", x - pc, li_y0, x + pc, li_y1, "li1", net)
         for k, y in enumerate(mcon_y):
-            _rect(el, f"sdmcon{i}_{k}", x - pc, y - pc, x + pc, y + pc, "mcon")
-        _column(el, f"sd{i}", x, mcon_y[0] - cover, mcon_y[-1] + cover, bar_y[net], net)
+            _rect(elements, f"sdmcon{i}_{k}", x - pc, y - pc, x + pc, y + pc, "mcon")
+        _column(elements, f"sd{i}", x, mcon_y[0] - cover, mcon_y[-1] + cover, bar_y[net], net)
 
     # gate columns up or down to their bars
     for j, (x, net) in enumerate(zip(gate_x, row.gates)):
-        _rect(el, f"gmcon{j}", x - pc, y_pc - pc, x + pc, y_pc + pc, "mcon")
-        _column(el, f"g{j}", x, y_pc - cover, y_pc + cover, bar_y[net], net)
+        _rect(elements, f"gmcon{j}", x - pc, y_pc - pc, x + pc, y_pc + pc, "mcon")
+        _column(elements, f"g{j}", x, y_pc - cover, y_pc + cover, bar_y[net], net)
+
+    # body tap strip below the diffusion, joined to its bar where no column runs down
+    _rect(elements, "tap", diff_x0, tap_y0, diff_x1, tap_y0 + TAP_HEIGHT, "tap", BODY)
+    _rect(elements, "tapsdm", diff_x0 - implant, tap_y0 - implant, diff_x1 + implant, tap_y0 + TAP_HEIGHT + implant,
+          "psdm" if is_n else "nsdm")
+    tap_cuts = cut_centres(diff_x0, diff_x1, rules.LICON_SIZE.nm, rules.LICON_SPACE.nm,
+                           rules.LICON_TAP_ENCLOSE_END.nm)
+    for k, x in enumerate(tap_cuts):
+        _rect(elements, f"taplicon{k}", x - pc, tap_centre - pc, x + pc, tap_centre + pc, "licon1")
+    body_x = [x for x, net in zip(column_x, row.columns) if net in row.up]
+    body_x += [x for x, net in zip(gate_x, row.gates) if net in row.up]
+    body_x = sorted(body_x)
+    if not body_x:
+        raise rules.RuleError("columns, gates: every column runs down, so the body tap has no way to its bar")
+    reach = pc + rules.LI_LICON_ENCLOSE_END.nm
+    _rect(elements, "tapli", min(tap_cuts[0] - reach, body_x[0] - pc), tap_centre - pc,
+          max(tap_cuts[-1] + reach, body_x[-1] + pc), tap_centre + pc, "li1", BODY)
+    for k, x in enumerate(body_x):
+        _rect(elements, f"tapmcon{k}", x - pc, tap_centre - pc, x + pc, tap_centre + pc, "mcon")
+        _column(elements, f"body{k}", x, tap_centre - cover, tap_centre + cover, bar_y[BODY], BODY)
 
     # met2 bars, one a net
     pins = {}
-    reach = r.VIA_SIZE.nm // 2 + r.MET2_VIA_ENCLOSE_END.nm
-    for net in nets:
-        xs = [x for x, n in zip(column_x, row.columns) if n == net] + [x for x, n in zip(gate_x, row.gates) if n == net]
+    reach = rules.VIA_SIZE.nm // 2 + rules.MET2_VIA_ENCLOSE_END.nm
+    for net in down_nets + up_nets:
+        if net == BODY:
+            xs = body_x
+        else:
+            xs = [x for x, n in zip(column_x, row.columns) if n == net]
+            xs += [x for x, n in zip(gate_x, row.gates) if n == net]
         y = bar_y[net]
-        xy = [[min(xs) - reach, y - MET2_BAR // 2], [max(xs) + reach, y + MET2_BAR // 2]]
-        _rect(el, f"bar_{net}", *xy[0], *xy[1], "met2", net)
+        # a gate between columns an odd number of tracks apart sits off the routing tracks, so its
+        # bar is drawn on to the next track to give routes from outside a place to land
+        high = max(xs)
+        if not any((x - half) % TRACK == 0 for x in xs):
+            high = half + -(-(max(xs) - half) // TRACK) * TRACK
+        xy = [[min(xs) - reach, y - WIDTH["met2"] // 2], [high + reach, y + WIDTH["met2"] // 2]]
+        _rect(elements, f"bar_{net}", *xy[0], *xy[1], "met2", net)
         pins[net] = Pin(xy=xy, layer=["met2", "pin"], netname=net)
         for k, x in enumerate(xs):
-            v = r.VIA_SIZE.nm // 2
-            _rect(el, f"via_{net}_{k}", x - v, y - v, x + v, y + v, "via")
-    return el, pins, (width, top)
+            v = rules.VIA_SIZE.nm // 2
+            _rect(elements, f"via_{net}_{k}", x - v, y - v, x + v, y + v, "via")
+    return elements, pins, (width, top)
 
 
-def _gate_contact_rise():
-    """Height of the poly contact centre above the diffusion, from the rules that meet there."""
-    licon_top_in_diff = -r.LICON_DIFF_ENCLOSE_END.nm
+def _gate_contact_rise(is_n):
+    """height of the poly contact centre above the diffusion, from the rules that meet there"""
+    licon_top_in_diff = -rules.LICON_DIFF_ENCLOSE_END.nm
     bottom = max(
-        r.POLY_LICON_DIFF_SPACE.nm,
-        r.POLY_DIFF_SPACE.nm + r.LICON_POLY_ENCLOSE.nm,
-        licon_top_in_diff + r.NPC_DIFF_LICON_SPACE.nm + r.NPC_LICON_ENCLOSE.nm,
-        licon_top_in_diff + r.LI_LICON_ENCLOSE_END.nm + r.LI_SPACE.nm,
+        rules.POLY_LICON_DIFF_SPACE.nm,
+        rules.POLY_DIFF_SPACE.nm + rules.LICON_POLY_ENCLOSE.nm,
+        licon_top_in_diff + rules.NPC_DIFF_LICON_SPACE.nm + rules.MAGIC_NPC_GROWTH.nm,
+        licon_top_in_diff + rules.LI_LICON_ENCLOSE_END.nm + rules.LI_SPACE.nm,
     )
-    return snap(bottom) + r.LICON_SIZE.nm // 2
+    if not is_n:
+        bottom = max(bottom, rules.PSDM_ENCLOSE_PDIFF.nm + rules.POLY_LICON_PSDM_SPACE.nm)
+    return snap(bottom) + rules.LICON_SIZE.nm // 2
 
 
-def _column(el, key, x, y_low, y_high, bar, net):
-    """A met1 column from a contact stack to a met2 bar, with room for the via."""
-    end = r.VIA_SIZE.nm // 2 + r.MET1_VIA_ENCLOSE_END.nm
+def _column(elements, key, x, y_low, y_high, bar, net):
+    """a met1 column from a contact stack to a met2 bar, with room for the via"""
+    end = rules.VIA_SIZE.nm // 2 + rules.MET1_VIA_ENCLOSE_END.nm
     y0 = min(y_low, bar - end)
     y1 = max(y_high, bar + end)
-    half = MET1_COLUMN // 2
-    _rect(el, key, x - half, y0, x + half, y1, "met1", net)
+    half = WIDTH["met1"] // 2
+    _rect(elements, key, x - half, y0, x + half, y1, "met1", net)

@@ -1,47 +1,50 @@
-"""laygo2 placement and routing grids for SKY130, with via templates. Coordinates are in nm."""
-
 import numpy as np
-from laygo2.object.grid import CircularMapping as CM
-from laygo2.object.grid import CircularMappingArray as CMA
-from laygo2.object.grid import OneDimGrid, PlacementGrid, RoutingGrid
+from laygo2.object.grid import CircularMapping, CircularMappingArray, OneDimGrid, PlacementGrid, RoutingGrid
 from laygo2.object.physical import Rect, VirtualInstance
 from laygo2.object.template import UserDefinedTemplate
 
-from kaot.tech import rules as r
+from kaot.tech import rules
 
+# routing pitch in nm, held against the wire widths and spaces by _check
 TRACK = 460
 
-# wire widths on the tracks; met2 to met4 are wider than their minimum to hold a via
 WIDTH = {
-    "li1": r.LI_WIDTH.nm,
-    "met1": r.VIA_SIZE.nm + 2 * r.MET1_VIA_ENCLOSE.nm,
-    "met2": 300,
-    "met3": 400,
-    "met4": 400,
+    "li1": rules.LI_WIDTH.nm,
+    "met1": rules.MET1_TRACK,
+    "met2": rules.MET2_TRACK,
+    "met3": rules.MET3_TRACK,
+    "met4": rules.MET4_TRACK,
 }
 
-# cut size and the enclosure (x, y) of the lower and the upper metal
+# cut, its two metals, the cut size and the enclosure (x, y) of the lower and the upper metal
 VIAS = {
-    "mcon": ("li1", "met1", r.MCON_SIZE.nm, (85, 0), (45, r.MET1_MCON_ENCLOSE_END.nm)),
-    "via": ("met1", "met2", r.VIA_SIZE.nm, (r.MET1_VIA_ENCLOSE.nm, r.MET1_VIA_ENCLOSE_END.nm),
-            (r.MET2_VIA_ENCLOSE_END.nm, 75)),
-    "via2": ("met2", "met3", r.VIA2_SIZE.nm, (r.MET2_VIA2_ENCLOSE_END.nm, 50), (r.MET3_VIA2_ENCLOSE.nm,) * 2),
-    "via3": ("met3", "met4", r.VIA3_SIZE.nm, (r.MET3_VIA3_ENCLOSE_END.nm, r.MET3_VIA3_ENCLOSE.nm),
-             (r.MET4_VIA3_ENCLOSE.nm,) * 2),
+    "mcon": ("li1", "met1", rules.MCON_SIZE.nm, (rules.LI_PAD_END, 0),
+             ((rules.MET1_TRACK - rules.MCON_SIZE.nm) // 2, rules.MET1_MCON_ENCLOSE_END.nm)),
+    "via": ("met1", "met2", rules.VIA_SIZE.nm, (rules.MET1_VIA_ENCLOSE.nm, rules.MET1_VIA_ENCLOSE_END.nm),
+            (rules.MET2_VIA_ENCLOSE_END.nm, (rules.MET2_TRACK - rules.VIA_SIZE.nm) // 2)),
+    "via2": ("met2", "met3", rules.VIA2_SIZE.nm, (rules.MET2_VIA2_ENCLOSE_END.nm, rules.MET2_VIA2_ENCLOSE.nm),
+             (rules.MET3_VIA2_ENCLOSE.nm,) * 2),
+    "via3": ("met3", "met4", rules.VIA3_SIZE.nm, (rules.MET3_VIA3_ENCLOSE_END.nm, rules.MET3_VIA3_ENCLOSE.nm),
+             (rules.MET4_VIA3_ENCLOSE.nm,) * 2),
 }
 
 
 def _check():
-    minimum = {"met1": r.MET1_WIDTH, "met2": r.MET2_WIDTH, "met3": r.MET3_WIDTH, "met4": r.MET4_WIDTH}
+    minimum = {"met1": rules.MET1_WIDTH, "met2": rules.MET2_WIDTH, "met3": rules.MET3_WIDTH, "met4": rules.MET4_WIDTH}
     for metal, rule in minimum.items():
-        r.require(WIDTH[metal] >= rule.nm, f"WIDTH[{metal}]", rule, f"{WIDTH[metal]} nm")
+        rules.require(WIDTH[metal] >= rule.nm, f"WIDTH[{metal}]", rule, f"{WIDTH[metal]} nm")
+    rules.require(TRACK - WIDTH["met1"] >= rules.MET1_SPACE.nm, "TRACK", rules.MET1_SPACE, f"{TRACK} nm pitch")
+    rules.require(TRACK - WIDTH["met2"] >= rules.MET2_SPACE.nm, "TRACK", rules.MET2_SPACE, f"{TRACK} nm pitch")
+    rules.require(2 * TRACK - WIDTH["met3"] >= rules.MET3_SPACE.nm, "TRACK", rules.MET3_SPACE, f"{2 * TRACK} nm pitch")
+    mcon_pad = (WIDTH["met1"] - rules.MCON_SIZE.nm) // 2
+    rules.require(mcon_pad >= rules.MET1_MCON_ENCLOSE.nm, "WIDTH[met1]", rules.MET1_MCON_ENCLOSE, f"{mcon_pad} nm")
 
 
 _check()
 
 
 def via_template(cut):
-    """A UserDefinedTemplate that draws one cut with its two metal pads, centred on its origin."""
+    """a template that draws one cut with its two metal pads, centred on its origin"""
     lower, upper, size, enclose_low, enclose_high = VIAS[cut]
     half = size // 2
     cellname = f"via_{cut}"
@@ -78,28 +81,28 @@ def _routing(name, vlayer, hlayer, cut, vpitch, hpitch):
         name=name,
         vgrid=_axis(name + "_x", vpitch, vpitch // 2 if vpitch == TRACK else TRACK // 2),
         hgrid=_axis(name + "_y", hpitch, hpitch // 2 if hpitch == TRACK else TRACK // 2),
-        vwidth=CM([vwidth]),
-        hwidth=CM([hwidth]),
-        vextension=CM([hwidth // 2 + 100]),
-        hextension=CM([vwidth // 2 + 100]),
-        vlayer=CM([[vlayer, "drawing"]], dtype=object),
-        hlayer=CM([[hlayer, "drawing"]], dtype=object),
-        pin_vlayer=CM([[vlayer, "pin"]], dtype=object),
-        pin_hlayer=CM([[hlayer, "pin"]], dtype=object),
-        viamap=CMA(elements=[[via_template(cut)]], dtype=object),
+        vwidth=CircularMapping([vwidth]),
+        hwidth=CircularMapping([hwidth]),
+        vextension=CircularMapping([hwidth // 2 + 100]),
+        hextension=CircularMapping([vwidth // 2 + 100]),
+        vlayer=CircularMapping([[vlayer, "drawing"]], dtype=object),
+        hlayer=CircularMapping([[hlayer, "drawing"]], dtype=object),
+        pin_vlayer=CircularMapping([[vlayer, "pin"]], dtype=object),
+        pin_hlayer=CircularMapping([[hlayer, "pin"]], dtype=object),
+        viamap=CircularMappingArray(elements=[[via_template(cut)]], dtype=object),
         primary_grid="vertical",
-        vextension0=CM([hwidth // 2 + 100]),
-        hextension0=CM([vwidth // 2 + 100]),
+        vextension0=CircularMapping([hwidth // 2 + 100]),
+        hextension0=CircularMapping([vwidth // 2 + 100]),
     )
 
 
 def placement():
-    """Placement grid: every template's size is a whole number of tracks."""
+    """every template's size is a whole number of tracks"""
     return PlacementGrid(name="placement", vgrid=_axis("place_x", TRACK, 0), hgrid=_axis("place_y", TRACK, 0))
 
 
 def routing():
-    """Routing grids by name: each pairs a vertical and a horizontal layer."""
+    """routing grids by name, each pairing a vertical and a horizontal layer"""
     return {
         "li1_met1": _routing("li1_met1", "met1", "li1", "mcon", TRACK, TRACK),
         "met1_met2": _routing("met1_met2", "met1", "met2", "via", TRACK, TRACK),
