@@ -30,7 +30,7 @@ cascode, reference          7 um          1 um   6             mos\_ row above t
 cascode, output             7 um          1 um   6             mos\_ row above the mirror
 ==========================  ============  =====  ============  ======================================
 
-The mirror length of 4 um was chosen for matching, with the kit's single-device mismatch constants. The netlist writers give the finger count as the instance multiplier m, which is what LVS merges.
+The mirror length of 4 um was chosen for matching, with the kit's single-device mismatch constants. The netlist writers give the finger count as both mult and m on every device line, as the kit's own symbols do, because ngspice and LVS multiply by m while the kit's models scale their mismatch with mult.
 
 The cascodes are 1 um long because shorter cascodes make the output current depend more on OUT. With 0.5 um cascodes and the same mirror, sources and bias, IOUT changes by -0.334% from OUT = 1.65 V to 0.8 V at tt 27 C and by -1.661% at fs -40 C, against -0.109% and -0.417% with the 1 um cascodes (``make sink-dc-short-cascode`` and ``make sink-dc`` on commit 1776d1c). Between 0.8 V and 2.5 V the 0.5 um version moves by 0.53% of its 1.65 V current at tt 27 C, more than the 0.3% that the charge pump's budget gives to the whole VCTRL dependence (KAOT architecture, Sizing).
 
@@ -38,6 +38,8 @@ DC characterisation
 -------------------
 
 The schematic netlist from the build (build/netlist/kaot_cp_sink.spice) was simulated by ``make sink-dc`` on commit 1776d1c (benches/sink_dc.sp, ngspice 45, one thread a run) at the five corners of the specification and at tt -40 C and 85 C. IREF is 20 uA and VCASN is 1.2 V, both from ideal sources. The sink has no supply pin and holds no resistor or capacitor, so neither VDD nor the corners' resistance and capacitance settings enter. Note that in this kit's model files the fs section raises the threshold of nfet_g5v0d10v5 by 45 mV and lowers that of pfet_g5v0d10v5 by 80 mV in magnitude, so fs is slow N and fast P for these devices, the opposite of its header comment.
+
+The netlists of commit 1776d1c gave the fingers as m alone. ``make sink-dc`` on commit 39dfeb4, whose netlists give them as mult and m, printed the same figures to the five digits that the make target shows, as expected of a parameter that only scales mismatch.
 
 The margin of a device is its VDS less its VDSAT, both as the model reports them. XB is the output mirror device, and XA the reference device, whose margin does not depend on OUT. The cascode margin is that of the output cascode at OUT = 0.8 V, the low end of the VCTRL range, where it is least. The output resistance is the small-signal value at OUT = 1.65 V from a transfer-function analysis, and the estimate below it is (gm + gmbs) · ro · ro of the output cascode over XB at the same operating point. The compliance is the lowest OUT at which IOUT lies within 0.5% of its value at 1.65 V.
 
@@ -93,9 +95,13 @@ Both decks share their measurement code, so the figures were also checked by han
 Layout
 ------
 
-The mirror units lie in one row in the order dummy A B B A dummy, and the two cascodes lie in a row above it. A closed psub ring surrounds the devices and carries VSS. IREF, VCASN, OUT and VSS are labelled inside the cell. The cell's size and wiring are not given here, because the layout is being redrawn.
+The mirror units lie in one row in the order dummy A B B A dummy, and the two cascodes lie side by side in a row above it. Every row carries a p-tap strip below its diffusion, tied to its own body bar and through it to VSS, so that no n-diffusion lies farther than the 15 um of LU.2 from a tap contact whatever the ring. A closed psub ring surrounds the devices and carries VSS.
+
+Each row brings its nets out on met2 bars, one bar a net. The mirror drains and gate reach the cascodes through met3 wires in columns beside the devices, XA and the gate (IREF) on the left and XB on the right, so that the two drains see wiring of the same kind and the cell links at any legal size. The cascode gates are joined by one met2 wire between the two cascodes, and the sources and body bars run on met2 to vias on the ring's met1. IREF, VCASN and OUT are labelled on their met2 bars and VSS on the ring's met1.
+
+With the sizes above, the ring's outer edge measures 62.1 um by 28.52 um. The sign-off's area figure, 1793.8 um2 in ``signoff run signoff/chargepump.toml`` on commit 39dfeb4, is the bounding box of every layer, which the ring's implant and thick-oxide marker widen by 0.125 um on each side.
 
 Not covered yet
 ---------------
 
-The runs above use the schematic netlist with a fixed, ideal VCASN. The extracted netlist, the charge pump's own cascode bias and the sink together with the charge pump's switches are not simulated here. Mismatch has not been simulated either. The kit's models scale their mismatch with the instance parameter mult, and the netlist writers give fingers as m only, so a Monte Carlo run of these netlists would overstate the mismatch of a multi-finger device (kaot:miss:netlist_fingers_without_mult). This is settled with the Pelgrom measurement of the sizing step.
+The runs above use the schematic netlist with a fixed, ideal VCASN. The extracted netlist, the charge pump's own cascode bias and the sink together with the charge pump's switches are not simulated here, and neither is mismatch. The Pelgrom measurement of the sizing step brings the first Monte Carlo runs.

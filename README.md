@@ -15,7 +15,7 @@ KAOT is a Python layout library for SKY130 thick-oxide analog design. Its primit
 
 The corners keep the kit's names. Note that in this kit's model files the fs section is slow N and fast P for nfet_g5v0d10v5 and pfet_g5v0d10v5, the opposite of its header comment.
 
-`make test` is the test command that CI runs through `.ci/run`. Netlists go to build/netlist and layouts to build/gds. PDK_ROOT must name the folder that holds sky130A, and the build stops with a message when it does not, or when one of the tools below is missing.
+`make test` is the test command that CI runs through `.ci/run`. Netlists go to build/netlist and layouts to build/gds. `python -m kaot.build netlists|layouts FOLDER --sizes FILE` builds them from another sizes file, in the form of kaot/chargepump/sizes.json, for example to try a size set through `signoff run` with a configuration that points at FOLDER. PDK_ROOT must name the folder that holds sky130A, and the build stops with a message when it does not, or when one of the tools below is missing.
 
 ## Tools
 
@@ -35,7 +35,7 @@ These come with the machine image, not from a package registry. Debian serves ng
 | folder | content |
 |---|---|
 | kaot/tech | SKY130 layers, the design-rule values under the kit's rule names, and the laygo2 grids with via templates |
-| kaot/primitives | thick-oxide MOS (mos_), psub guard ring (ring_) and 1-D common-centroid mirror (ccm_) |
+| kaot/primitives | thick-oxide MOS (mos_) and 1-D common-centroid mirror (ccm_), each row with its own body tap, and the psub guard ring (ring_) |
 | kaot/chargepump | kaot_cp_sink and its provisional sizes |
 | signoff | the locked specification, the sign-off configuration and the pending list |
 | benches | ngspice decks |
