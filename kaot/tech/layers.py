@@ -1,5 +1,3 @@
-"""SKY130 GDS layer and datatype numbers, keyed by the laygo2 [name, purpose] pair."""
-
 DRAWING = {
     "nwell": (64, 20),
     "diff": (65, 20),
@@ -31,7 +29,7 @@ METALS = ("li1", "met1", "met2", "met3", "met4")
 
 
 def gds(layer):
-    """GDS (layer, datatype) of a laygo2 layer pair such as ["met1", "pin"]."""
+    """gds (layer, datatype) of a laygo2 layer pair such as ["met1", "pin"]"""
     name, purpose = layer
     table = {"drawing": DRAWING, "label": LABEL, "pin": PIN}.get(purpose)
     if table is None or name not in table:
