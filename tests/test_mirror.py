@@ -56,9 +56,20 @@ def test_drawn_fingers_follow_pattern():
     ({"dummies": 0}, "dummies"),
     ({"ratio": (2,)}, "ratio"),
     ({"drains": ["G", "XB"]}, "drains"),
+    ({"drains": ["g", "XB"]}, "drains"),
+    ({"drains": ["XA", "s"]}, "drains"),
+    ({"drains": ["XA", "xa"]}, "drains"),
+    ({"drains": ["XA", "X B"]}, "drains"),
+    ({"drains": ["XA", ""]}, "drains"),
+    ({"drains": ["XA"]}, "drains"),
 ])
 def test_bad_parameters_refused(kwargs, parameter):
     arguments = {"device": "nfet_g5v0d10v5", "w": 1000, "l": 1000, "unit_fingers": 2, "ratio": (2, 2)}
     arguments.update(kwargs)
     with pytest.raises(RuleError, match=rf"^{parameter}: "):
         Mirror(**arguments)
+
+
+def test_lower_case_drains_accepted():
+    mirror = Mirror("nfet_g5v0d10v5", 1000, 1000, 2, (2, 2), drains=["bias", "out"])
+    assert mirror.spice().splitlines()[0] == f".subckt {mirror.cellname} bias out G S B"

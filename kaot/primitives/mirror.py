@@ -44,10 +44,13 @@ class Mirror(Primitive):
         if dummies < 1:
             raise RuleError(f"dummies: {dummies} must be at least 1 unit at each end")
         drains = list(drains or [f"D{k}" for k in range(len(ratio))])
-        if len(drains) != len(ratio) or len(set(drains)) != len(drains) or set(drains) & {"G", "S", "B"}:
-            raise RuleError(f"drains: {drains!r} must name each device once, other than G, S and B")
         if not all(isinstance(drain, str) and NET.fullmatch(drain) for drain in drains):
             raise RuleError(f"drains: {drains!r} must be net names of letters, digits and underscores")
+
+        # SPICE and netgen fold case, so g would short the drain to the gate
+        folded = [drain.upper() for drain in drains]
+        if len(drains) != len(ratio) or len(set(folded)) != len(folded) or set(folded) & {"G", "S", "B"}:
+            raise RuleError(f"drains: {drains!r} must name each device once, other than G, S and B in any case")
         self.device, self.w, self.l = device, w, l
         self.unit_fingers, self.ratio, self.dummies, self.drains = unit_fingers, tuple(ratio), dummies, drains
         self.pattern = centroid_pattern(list(ratio))
