@@ -1,3 +1,4 @@
+import numpy as np
 import pytest
 
 from kaot.primitives.mirror import Mirror, centroid_pattern
@@ -73,3 +74,14 @@ def test_bad_parameters_refused(kwargs, parameter):
 def test_lower_case_drains_accepted():
     mirror = Mirror("nfet_g5v0d10v5", 1000, 1000, 2, (2, 2), drains=["bias", "out"])
     assert mirror.spice().splitlines()[0] == f".subckt {mirror.cellname} bias out G S B"
+
+
+def test_numpy_counts_accepted():
+    mirror = Mirror("nfet_g5v0d10v5", 1000, 1000, np.int64(2), (np.int64(2), np.int64(2)), dummies=np.int64(1))
+    assert mirror.ratio == (2, 2) and mirror.dummies == 1
+
+
+@pytest.mark.parametrize("dummies", [1.5, "1", None])
+def test_dummies_must_be_whole(dummies):
+    with pytest.raises(RuleError, match=r"^dummies: "):
+        Mirror("nfet_g5v0d10v5", 1000, 1000, 2, (2, 2), dummies=dummies)

@@ -103,3 +103,9 @@ def test_netlists_of_two_mirrors_differ_in_name():
     first, second = mirror(), mirror(drains=["BIAS", "OUT"])
     assert first.spice().splitlines()[0] == f".subckt {first.cellname} XA XB G S B"
     assert second.spice().splitlines()[0] == f".subckt {second.cellname} BIAS OUT G S B"
+
+
+def test_drains_differing_in_case_give_names_differing_beyond_case():
+    upper, lower = mirror(drains=["BIAS", "OUT"]), mirror(drains=["bias", "out"])
+    assert upper.cellname.lower() != lower.cellname.lower()
+    assert mirror(drains=["Xa", "XB"]).cellname.lower() != mirror(drains=["XA", "XB"]).cellname.lower()

@@ -131,3 +131,15 @@ def test_odd_mirror_units_refused():
     sizes["mirror"]["units"] = 3
     with pytest.raises(RuleError, match=r"^ratio: "):
         Sink(sizes)
+
+
+def test_pfet_sink_refused():
+    sizes = copy.deepcopy(load_sizes()["sink"])
+    sizes["device"] = "pfet_g5v0d10v5"
+    with pytest.raises(RuleError, match=r"^device: "):
+        Sink(sizes)
+
+
+def test_empty_sizes_are_not_the_committed_ones():
+    with pytest.raises(KeyError):
+        Sink({})

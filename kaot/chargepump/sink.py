@@ -9,6 +9,7 @@ from kaot.primitives.ring import Ring
 from kaot.route import first_track, horizontal_link, label, side_link, track_above, track_below, track_index
 from kaot.tech import grids
 from kaot.tech.grids import TRACK
+from kaot.tech.rules import RuleError
 
 NAME = "kaot_cp_sink"
 PORTS = ("IREF", "VCASN", "OUT", "VSS")
@@ -35,8 +36,10 @@ class Sink:
     """
 
     def __init__(self, sizes=None):
-        sizes = sizes or load_sizes()["sink"]
+        sizes = load_sizes()["sink"] if sizes is None else sizes
         device = sizes["device"]
+        if device != "nfet_g5v0d10v5":
+            raise RuleError(f"device: {device!r} cannot form {NAME}, an NMOS sink in a psub ring")
         mirror, cascode = sizes["mirror"], sizes["cascode"]
         self.mirror = Mirror(device, mirror["w"], mirror["l"], mirror["unit_fingers"],
                              (mirror["units"], mirror["units"]), mirror["dummies"], drains=["XA", "XB"])

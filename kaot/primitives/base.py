@@ -86,11 +86,15 @@ def device_code(device):
     return DEVICE_CODES[device]
 
 
-def cell_name(prefix, *parts):
-    """the cell name from a prefix and every parameter that changes the drawing or the ports"""
+def cell_name(prefix, *parts, hashed=False):
+    """the cell name from a prefix and every parameter that changes the drawing or the ports
+
+    hashed asks for the hashed form, which a caller needs where two parameter sets could
+    give names that differ only in case, because SPICE and netgen fold case.
+    """
     parts = [str(part) for part in parts]
     name = "_".join([prefix] + parts)
-    if all(WORD.fullmatch(part) for part in parts) and len(name) <= NAME_LIMIT:
+    if not hashed and all(WORD.fullmatch(part) for part in parts) and len(name) <= NAME_LIMIT:
         return check_name(name)
 
     # parts with other characters could join to the same name, and a long name is cut by some

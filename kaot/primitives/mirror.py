@@ -1,4 +1,5 @@
 import re
+from numbers import Integral
 
 from kaot.primitives.base import Primitive, cell_name, device_code, device_line, dimension
 from kaot.primitives.row import Row, check_device, draw
@@ -39,10 +40,11 @@ class Mirror(Primitive):
         check_device(device, w, l, unit_fingers)
         if unit_fingers % 2:
             raise RuleError(f"unit_fingers: {unit_fingers} must be even, so that units share source columns")
-        if len(ratio) < 2 or any((not isinstance(n, int)) or n < 1 for n in ratio):
+        if len(ratio) < 2 or any(not isinstance(n, Integral) or n < 1 for n in ratio):
             raise RuleError(f"ratio: {ratio!r} must list at least two whole unit counts of 1 or more")
-        if dummies < 1:
-            raise RuleError(f"dummies: {dummies} must be at least 1 unit at each end")
+        if not isinstance(dummies, Integral) or dummies < 1:
+            raise RuleError(f"dummies: {dummies!r} must be a whole number of at least 1 unit at each end")
+        ratio, dummies = tuple(int(n) for n in ratio), int(dummies)
         drains = list(drains or [f"D{k}" for k in range(len(ratio))])
         if not all(isinstance(drain, str) and NET.fullmatch(drain) for drain in drains):
             raise RuleError(f"drains: {drains!r} must be net names of letters, digits and underscores")
@@ -56,7 +58,8 @@ class Mirror(Primitive):
         self.pattern = centroid_pattern(list(ratio))
         self.ports = tuple(drains) + ("G", "S", "B")
         self.cellname = cell_name("ccm", device_code(device), f"w{dimension(w)}", f"l{dimension(l)}",
-                                  f"u{unit_fingers}", "r" + "x".join(map(str, ratio)), f"d{dummies}", *drains)
+                                  f"u{unit_fingers}", "r" + "x".join(map(str, ratio)), f"d{dummies}", *drains,
+                                  hashed=not all(drain.isupper() for drain in drains))
 
     def units(self):
         """drain net of every unit from left to right, dummies as None"""

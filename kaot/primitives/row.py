@@ -46,7 +46,7 @@ def check_device(device, w, l, fingers):
     if w % rules.GRID.nm or l % rules.GRID.nm:
         raise rules.RuleError(f"w, l: {w} and {l} nm must lie on the {rules.GRID.nm} nm grid ({rules.GRID.name})")
     require(w <= max_width(device), "w", latchup_rule(device),
-            f"w = {w} nm puts the far diffusion edge more than {rules.LATCHUP_NDIFF.nm} nm from the body tap")
+            f"w = {w} nm puts the far diffusion edge more than {latchup_rule(device).nm} nm from the body tap")
 
 
 def latchup_rule(device):
