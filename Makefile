@@ -7,7 +7,7 @@ CONFIG := signoff/chargepump.toml
 # runs a stage and prints its seconds, for the budget table
 timed = start=$$(date +%s); $(1); status=$$?; echo "stage $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all test netlists layouts signoff pytest pending env sink-dc sink-dc-flat sink-dc-short-cascode clean
+.PHONY: all test netlists layouts signoff pytest pending env sink-dc sink-dc-flat sink-dc-short-cascode model-range clean
 
 all: netlists layouts signoff
 
@@ -74,6 +74,24 @@ sink-dc-flat: env
 
 sink-dc-short-cascode: env
 	$(call sink_runs,benches/sink_dc_short_cascode.sp,sink-dc-short-cascode,$(SHORT_CASCODE_FIGURES))
+
+# sizes at both edges of the model bins, as device:W:L in um, and whether ngspice finds a bin;
+# the limits in kaot/tech/rules.py come from this run
+MODEL_EDGES := nfet:0.415:1 nfet:0.42:1 nfet:1010:1 nfet:1020:1 nfet:10:20.2 nfet:10:20.25 \
+	pfet:0.415:1 pfet:0.42:1 pfet:1010:1 pfet:1020:1 pfet:10:20.2 pfet:10:20.25
+
+model-range: env
+	@for edge in $(MODEL_EDGES); do \
+		device=$${edge%%:*}; rest=$${edge#*:}; w=$${rest%%:*}; l=$${rest#*:}; \
+		folder=$(BUILD)/model-range/$$device-$$w-$$l; mkdir -p $$folder; \
+		printf '.lib %s tt\n.subckt dut_model d g s b\nx0 d g s b sky130_fd_pr__%s_g5v0d10v5 W=%s L=%s mult=1 m=1\n.ends\n' \
+			"$(MODELS)" $$device $$w $$l > $$folder/conditions.spice; \
+		(cd $$folder && ngspice -b $(CURDIR)/benches/model_range.sp > run.out 2>&1); \
+		if grep -q "could not find a valid modelname" $$folder/run.out; then verdict="no model bin"; \
+		elif grep -Eq "^id_ua *= +-?[0-9.]+e[-+][0-9]+$$" $$folder/run.out; then verdict="bin found"; \
+		else echo "$$folder/run.out holds neither a current nor a missing-bin error"; exit 1; fi; \
+		printf '%-5s W = %-6s L = %-6s %s\n' $$device $$w $$l "$$verdict"; \
+	done
 
 clean:
 	rm -rf $(BUILD)

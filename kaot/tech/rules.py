@@ -93,8 +93,8 @@ HVNTM_ENCLOSE_NDIFF = Rule("hvntm.3", 185, "hvntm enclosure of thick-oxide n dif
 # own clearance from a poly contact to the centre of the first met2 bar above it
 ROW_BAR_CLEARANCE = Rule("row clearance", 300, "poly contact to the first upper met2 bar")
 
-# model range of nfet_g5v0d10v5 and pfet_g5v0d10v5 in libs.tech/combined: ngspice finds no
-# model bin for W under 0.42 um or over 1010 um, or for L over 20.2 um
+# model range of nfet_g5v0d10v5 and pfet_g5v0d10v5 in libs.tech/combined, from make model-range:
+# ngspice finds no model bin at W = 0.415 um or 1020 um, or at L = 20.25 um
 MODEL_W_MIN = Rule("model bins", 420, "least width per finger with a model bin")
 MODEL_W_MAX = Rule("model bins", 1010000, "greatest width per finger with a model bin")
 MODEL_L_MAX = Rule("model bins", 20200, "greatest length with a model bin")
