@@ -50,6 +50,12 @@ def flat_boxes(layout, cell_name, layer):
     return sorted(found)
 
 
+def assert_refused(design, path, pattern, error=ValueError):
+    with pytest.raises(error, match=pattern):
+        export(design, path)
+    assert not path.exists()
+
+
 def design_of(*instances, name="top_test"):
     design = Design(name=name, libname="kaot")
     for instance, mn in instances:
@@ -123,26 +129,20 @@ def test_longest_array_written(tmp_path):
 
 def test_array_past_limit_refused(tmp_path):
     path = tmp_path / "long.gds"
-    with pytest.raises(ValueError, match=rf"{ARRAY_LIMIT + 1} by 1 exceeds"):
-        export(stretched(ARRAY_LIMIT + 1), path)
-    assert not path.exists()
+    assert_refused(stretched(ARRAY_LIMIT + 1), path, rf"{ARRAY_LIMIT + 1} by 1 exceeds")
 
 
 def test_moved_element_refused(tmp_path):
     row = Block().template().generate(name="row", shape=[3, 1])
     row.elements[1, 0].xy = row.elements[1, 0].xy + np.array([5, 0])
     path = tmp_path / "moved.gds"
-    with pytest.raises(ValueError, match=r"not on the lattice"):
-        export(design_of((row, [0, 0])), path)
-    assert not path.exists()
+    assert_refused(design_of((row, [0, 0])), path, r"not on the lattice")
 
 
 def test_pitch_off_grid_refused(tmp_path):
     row = Block().template().generate(name="row", shape=[2, 1], pitch=[460.5, 920])
     path = tmp_path / "pitch.gds"
-    with pytest.raises(ValueError, match=r"pitch: .*1 nm database grid"):
-        export(design_of((row, [0, 0])), path)
-    assert not path.exists()
+    assert_refused(design_of((row, [0, 0])), path, r"pitch: .*1 nm database grid")
 
 
 def test_array_without_pitch_refused(tmp_path):
@@ -151,9 +151,7 @@ def test_array_without_pitch_refused(tmp_path):
     design = Design(name="top_test", libname="kaot")
     design.append(row)
     path = tmp_path / "stack.gds"
-    with pytest.raises(ValueError, match=r"pitch \[0, 0\] stacks"):
-        export(design, path)
-    assert not path.exists()
+    assert_refused(design, path, r"pitch \[0, 0\] stacks")
 
 
 @pytest.mark.parametrize("native", [None, {}])
@@ -162,9 +160,7 @@ def test_instance_without_drawing_refused(tmp_path, native):
     design = Design(name="top_test", libname="kaot")
     design.append(empty)
     path = tmp_path / "empty.gds"
-    with pytest.raises(ValueError, match=r"empty of blk_test has no drawing"):
-        export(design, path)
-    assert not path.exists()
+    assert_refused(design, path, r"empty of blk_test has no drawing")
 
 
 @pytest.mark.parametrize("transform", ["R45", None])
@@ -173,9 +169,7 @@ def test_unknown_transform_refused(tmp_path, transform):
     design = design_of((block, [0, 0]))
     block.transform = transform
     path = tmp_path / "turn.gds"
-    with pytest.raises(ValueError, match=r"transform .* is not one of"):
-        export(design, path)
-    assert not path.exists()
+    assert_refused(design, path, r"transform .* is not one of")
 
 
 # cell names
@@ -218,17 +212,13 @@ def test_colliding_names_refused(tmp_path):
     design = design_of((first.template().generate(name="m0"), [0, 0]),
                        (second.template().generate(name="m1"), [0, 10]))
     path = tmp_path / "clash.gds"
-    with pytest.raises(ValueError, match=rf"cell name {first.cellname} is given to two different drawings"):
-        export(design, path)
-    assert not path.exists()
+    assert_refused(design, path, rf"cell name {first.cellname} is given to two different drawings")
 
 
 def test_top_named_like_a_subcell_refused(tmp_path):
     block = Block().template().generate(name="one")
     path = tmp_path / "top.gds"
-    with pytest.raises(ValueError, match=r"cell name blk_test is given"):
-        export(design_of((block, [0, 0]), name="blk_test"), path)
-    assert not path.exists()
+    assert_refused(design_of((block, [0, 0]), name="blk_test"), path, r"cell name blk_test is given")
 
 
 def test_one_bar_moved_is_another_drawing(tmp_path):
@@ -247,9 +237,7 @@ def test_one_bar_moved_is_another_drawing(tmp_path):
 @pytest.mark.parametrize("name", ["blk-test", "", "1blk", "b" * 33, None])
 def test_bad_cell_name_refused(tmp_path, name):
     path = tmp_path / "name.gds"
-    with pytest.raises(ValueError, match=r"cell name .* must be 1 to 32"):
-        export(design_of((Block(name).template().generate(name="one"), [0, 0])), path)
-    assert not path.exists()
+    assert_refused(design_of((Block(name).template().generate(name="one"), [0, 0])), path, r"cell name .* must be 1 to 32")
 
 
 def test_longest_cell_name_written(tmp_path):
@@ -266,9 +254,7 @@ def test_failure_part_way_leaves_no_file(tmp_path):
     design.append(Instance(xy=[0, 0], libname="nokit", cellname="foreign", name="foreign"))
     path = tmp_path / "part.gds"
     path.write_bytes(b"stale")
-    with pytest.raises(TypeError, match=r"foreign has no drawing"):
-        export(design, path)
-    assert not path.exists()
+    assert_refused(design, path, r"foreign has no drawing", TypeError)
 
 
 def test_garbled_pin_refused(tmp_path):
@@ -277,9 +263,7 @@ def test_garbled_pin_refused(tmp_path):
     pin.netname = None
     design.append(pin)
     path = tmp_path / "pin.gds"
-    with pytest.raises(ValueError, match=r"has no net name"):
-        export(design, path)
-    assert not path.exists()
+    assert_refused(design, path, r"has no net name")
 
 
 def test_failed_write_leaves_no_partial_file(tmp_path):
