@@ -9,36 +9,38 @@ def _span(pin):
     return xy[0], xy[1]
 
 
+def _pitch_offset(axis):
+    """pitch and first track of a one-element OneDimGrid"""
+    return int(axis.range[1] - axis.range[0]), int(axis.elements[0]) + int(axis.range[0])
+
+
 def track_index(axis, value):
-    """index of the track of a one-element OneDimGrid at value, or None when value is off the tracks"""
-    pitch = int(axis.range[1] - axis.range[0])
-    offset = int(axis.elements[0]) + int(axis.range[0])
+    """index of the track at value, or None when value is off the tracks"""
+    pitch, offset = _pitch_offset(axis)
     index, rest = divmod(int(value) - offset, pitch)
     return None if rest else index
 
 
 def track_below(axis, value):
-    """index of the last track of a one-element OneDimGrid at or below value"""
-    pitch = int(axis.range[1] - axis.range[0])
-    offset = int(axis.elements[0]) + int(axis.range[0])
+    """index of the last track at or below value"""
+    pitch, offset = _pitch_offset(axis)
     return (int(value) - offset) // pitch
 
 
 def track_above(axis, value):
-    """index of the first track of a one-element OneDimGrid at or above value"""
-    pitch = int(axis.range[1] - axis.range[0])
-    offset = int(axis.elements[0]) + int(axis.range[0])
+    """index of the first track at or above value"""
+    pitch, offset = _pitch_offset(axis)
     return -((offset - int(value)) // pitch)
 
 
 def _coordinate(axis, index):
-    pitch = int(axis.range[1] - axis.range[0])
-    return int(axis.range[0]) + int(axis.elements[0]) + index * pitch
+    pitch, offset = _pitch_offset(axis)
+    return offset + index * pitch
 
 
 def tracks_inside(grid, low, high, margin):
     """indices of the grid's vertical tracks whose centre lies in [low + margin, high - margin]"""
-    pitch = int(grid.vgrid.range[1] - grid.vgrid.range[0])
+    pitch, _ = _pitch_offset(grid.vgrid)
     first = (int(low) + margin - _coordinate(grid.vgrid, 0)) // pitch
     found = []
     m = first - 1

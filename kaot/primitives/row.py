@@ -9,9 +9,19 @@ from kaot.tech.rules import require, snap
 
 DEVICES = ("nfet_g5v0d10v5", "pfet_g5v0d10v5")
 
-# distance from the template edge to diffusion and tap: the marker or well around them, rounded up
-EDGE_N = snap(max(rules.HVNTM_ENCLOSE_NDIFF.nm, rules.IMPLANT_ENCLOSE_DIFF.nm) + 15)
-EDGE_P = snap(max(rules.NWELL_ENCLOSE_MV_PDIFF.nm, rules.NWELL_ENCLOSE_MV_NTAP.nm) + 5)
+# distance from the template edge to diffusion and tap, which must hold the marker or well around them
+EDGE_N = rules.ROW_EDGE_N.nm
+EDGE_P = rules.ROW_EDGE_P.nm
+
+
+def _check_edges():
+    for rule in (rules.HVNTM_ENCLOSE_NDIFF, rules.IMPLANT_ENCLOSE_DIFF):
+        require(EDGE_N >= rule.nm, "EDGE_N", rule, f"{EDGE_N} nm")
+    for rule in (rules.NWELL_ENCLOSE_MV_PDIFF, rules.NWELL_ENCLOSE_MV_NTAP, rules.IMPLANT_ENCLOSE_DIFF):
+        require(EDGE_P >= rule.nm, "EDGE_P", rule, f"{EDGE_P} nm")
+
+
+_check_edges()
 
 # the body tap strip holds one row of licons with the diffusion enclosure in the short direction
 TAP_HEIGHT = rules.LICON_SIZE.nm + 2 * rules.LICON_DIFF_ENCLOSE_END.nm

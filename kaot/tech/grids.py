@@ -83,16 +83,16 @@ def _routing(name, vlayer, hlayer, cut, vpitch, hpitch):
         hgrid=_axis(name + "_y", hpitch, hpitch // 2 if hpitch == TRACK else TRACK // 2),
         vwidth=CircularMapping([vwidth]),
         hwidth=CircularMapping([hwidth]),
-        vextension=CircularMapping([hwidth // 2 + 100]),
-        hextension=CircularMapping([vwidth // 2 + 100]),
+        vextension=CircularMapping([hwidth // 2 + rules.WIRE_END.nm]),
+        hextension=CircularMapping([vwidth // 2 + rules.WIRE_END.nm]),
         vlayer=CircularMapping([[vlayer, "drawing"]], dtype=object),
         hlayer=CircularMapping([[hlayer, "drawing"]], dtype=object),
         pin_vlayer=CircularMapping([[vlayer, "pin"]], dtype=object),
         pin_hlayer=CircularMapping([[hlayer, "pin"]], dtype=object),
         viamap=CircularMappingArray(elements=[[via_template(cut)]], dtype=object),
         primary_grid="vertical",
-        vextension0=CircularMapping([hwidth // 2 + 100]),
-        hextension0=CircularMapping([vwidth // 2 + 100]),
+        vextension0=CircularMapping([hwidth // 2 + rules.WIRE_END.nm]),
+        hextension0=CircularMapping([vwidth // 2 + rules.WIRE_END.nm]),
     )
 
 

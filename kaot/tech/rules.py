@@ -90,8 +90,11 @@ PSDM_ENCLOSE_PDIFF = Rule("psd.5a", 125, "psdm enclosure of p diffusion")
 HVNTM_WIDTH = Rule("hvntm.1", 700, "hvntm width")
 HVNTM_ENCLOSE_NDIFF = Rule("hvntm.3", 185, "hvntm enclosure of thick-oxide n diffusion")
 
-# own clearance from a poly contact to the centre of the first met2 bar above it
+# own margins of the row templates and the routing grids
 ROW_BAR_CLEARANCE = Rule("row clearance", 300, "poly contact to the first upper met2 bar")
+ROW_EDGE_N = Rule("row edge", 200, "template edge to n diffusion or p-tap, past hvntm.3 and nsd.5a")
+ROW_EDGE_P = Rule("row edge", 335, "template edge to p diffusion or n-tap, past difftap.17 and difftap.19")
+WIRE_END = Rule("wire end", 100, "a routed wire's run past the edge of the wire it meets at a via")
 
 # model range of nfet_g5v0d10v5 and pfet_g5v0d10v5 in libs.tech/combined, from make model-range:
 # ngspice finds no model bin at W = 0.415 um or 1020 um, or at L = 20.25 um
