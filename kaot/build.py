@@ -4,9 +4,10 @@ import time
 from pathlib import Path
 
 from kaot.chargepump.sink import NAME as SINK, SIZES, Sink, load_sizes
+from kaot.chargepump.source import NAME as SOURCE, Source
 from kaot.export import export
 
-CELLS = {SINK: (Sink, "sink")}
+CELLS = {SINK: (Sink, "sink"), SOURCE: (Source, "source")}
 
 
 def _cells(sizes_path):

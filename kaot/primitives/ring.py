@@ -5,7 +5,7 @@ from kaot.primitives.row import cut_centres
 from kaot.tech import rules
 from kaot.tech.grids import TRACK
 
-KINDS = ("psub",)
+KINDS = ("psub", "nwell")
 TAP = TRACK
 
 # li1 and met1 straps over the contact row, as wide as met1 must be around an mcon
@@ -17,7 +17,9 @@ class Ring(Primitive):
 
     The inner box starts one track from the lower-left corner, so a template placed
     there stays on the placement grid. The tap, li1 and met1 rings are each drawn as
-    four overlapping sides, which merge into one loop with one hole.
+    four overlapping sides, which merge into one loop with one hole. A psub ring is
+    p-tap on the substrate. An nwell ring is n-tap, and its nwell covers the whole
+    ring and everything inside it, so that the pfet rows it guards share one well.
     """
 
     ports = ("B",)
@@ -51,11 +53,15 @@ class Ring(Primitive):
 
         implant = rules.IMPLANT_ENCLOSE_DIFF.nm
         ring("tap", 0, TAP)
-        ring("psdm", -implant, TAP + 2 * implant)
+        ring("psdm" if self.kind == "psub" else "nsdm", -implant, TAP + 2 * implant)
         strap_inset = (TAP - STRAP) // 2
         ring("li1", strap_inset, STRAP)
         ring("met1", strap_inset, STRAP)
-        elements["hvi"] = Rect(xy=[[-implant, -implant], [outer_w + implant, outer_h + implant]], layer=["hvi", "drawing"])
+        grow = implant
+        if self.kind == "nwell":
+            grow = max(implant, rules.NWELL_ENCLOSE_MV_NTAP.nm)
+            elements["nwell"] = Rect(xy=[[-grow, -grow], [outer_w + grow, outer_h + grow]], layer=["nwell", "drawing"])
+        elements["hvi"] = Rect(xy=[[-grow, -grow], [outer_w + grow, outer_h + grow]], layer=["hvi", "drawing"])
         elements["boundary"] = Rect(xy=[[0, 0], [outer_w, outer_h]], layer=["prbndry", "drawing"])
 
         # contacts along the centre line, one in each corner square and none closer to it than a cut space
