@@ -66,6 +66,11 @@ class Mirror(Primitive):
         middle = [self.drains[k] for k in self.pattern]
         return [None] * self.dummies + middle + [None] * self.dummies
 
+    def intent(self):
+        """drain net of every finger from left to right, dummies as None, for the geometry check"""
+        fingers = [drain for drain in self.units() for _ in range(self.unit_fingers)]
+        return {"primitive": "ccm", "source": "S", "rows": [fingers]}
+
     def draw(self):
         columns, gates = ["S"], []
         for drain in self.units():

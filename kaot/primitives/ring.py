@@ -31,6 +31,10 @@ class Ring(Primitive):
         self.kind, self.width, self.height = kind, width, height
         self.cellname = cell_name("ring", kind, f"w{dimension(width)}", f"h{dimension(height)}")
 
+    def intent(self):
+        """the ring's kind, for the geometry check"""
+        return {"primitive": "ring", "kind": self.kind}
+
     def outer(self):
         return self.width + 2 * TAP, self.height + 2 * TAP
 
