@@ -5,6 +5,7 @@ from pathlib import Path
 
 from kaot.chargepump.sink import NAME as SINK, SIZES, Sink, load_sizes
 from kaot.export import export
+from kaot.geometry import intents, sidecar_path, write_sidecar
 
 CELLS = {SINK: (Sink, "sink")}
 
@@ -28,7 +29,13 @@ def layouts(outdir, sizes_path=SIZES):
     folder = Path(outdir) / "gds"
     for name, cell in _cells(sizes_path):
         start = time.perf_counter()
-        path = export(cell.layout(), folder / f"{name}.gds")
+
+        # an old sidecar goes first, so a failed build cannot leave it beside a GDS it does not describe
+        sidecar_path(folder / f"{name}.gds").unlink(missing_ok=True)
+        design = cell.layout()
+        entries = intents(cell, design)
+        path = export(design, folder / f"{name}.gds")
+        write_sidecar(path, name, entries)
         print(f"layout {path} in {time.perf_counter() - start:.2f} s")
 
 
