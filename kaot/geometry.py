@@ -170,6 +170,10 @@ def _devices(layout, cell, skip=()):
     return (_region(layout, cell, "diff", skip) & _region(layout, cell, "poly", skip)).merged()
 
 
+def _count(number, noun):
+    return f"{number} {noun}" + ("" if number == 1 else "s")
+
+
 def _um(nm):
     return f"{float(nm) / 1000:.4f}".rstrip("0").rstrip(".")
 
@@ -277,7 +281,7 @@ def check_mirror(layout, top, cell, entry):
             where = f"row {r} finger {k} at x = {_um(finger.x)} um"
             sides = sorted(pieces.interacting(kdb.Region(finger.box)).each(), key=lambda p: p.bbox().left)
             if len(sides) != 2:
-                findings.append(f"{where} has {len(sides)} source/drain sides, not 2")
+                findings.append(f"{where} has {_count(len(sides), 'source/drain side')}, not 2")
                 continue
             nets = []
             for side, piece in zip(("left", "right"), sides):
@@ -334,15 +338,16 @@ def check_mirror(layout, top, cell, entry):
     traced = [[f.net for f in row] for row in rows]
     intended = entry["rows"]
     if len(traced) != len(intended):
-        findings.append(f"{len(traced)} rows traced, the sidecar gives {len(intended)}")
+        findings.append(f"{_count(len(traced), 'row')} traced, the sidecar gives {len(intended)}")
     for r, (got, want) in enumerate(zip(traced, intended)):
         if len(got) != len(want):
-            findings.append(f"row {r} has {len(got)} fingers, the sidecar gives {len(want)}")
+            findings.append(f"row {r} has {_count(len(got), 'finger')}, the sidecar gives {len(want)}")
             continue
         wrong = [k for k, (a, b) in enumerate(zip(got, want)) if a != b]
         if wrong:
             k = wrong[0]
-            findings.append(f"row {r} differs from the sidecar at {len(wrong)} fingers, first at finger {k} "
+            findings.append(f"row {r} differs from the sidecar at {_count(len(wrong), 'finger')}, "
+                            f"first at finger {k} "
                             f"({got[k] or 'dummy'}, the sidecar gives {want[k] or 'dummy'})")
     return findings
 
@@ -356,7 +361,8 @@ def check_ring(layout, top, cell, entry):
         polygons = list(_region(layout, cell, name).merged().each())
         count = sum(polygon.holes() for polygon in polygons)
         if len(polygons) != 1 or count != 1:
-            findings.append(f"{name} forms {len(polygons)} polygons with {count} holes, not one closed loop")
+            findings.append(f"{name} is not one closed loop: {_count(len(polygons), 'polygon')} "
+                            f"with {_count(count, 'hole')}")
             continue
         holes[name] = kdb.Region(kdb.Polygon(list(polygons[0].each_point_hole(0))))
 
@@ -377,8 +383,8 @@ def check_ring(layout, top, cell, entry):
                     outside = devices.not_inside(hole.transformed(trans))
                     if not outside.is_empty():
                         first = outside.bbox().center().to_dtype(layout.dbu)
-                        findings.append(f"{outside.count()} devices of {parent.name} lie outside the {name} hole, "
-                                        f"one near ({first.x:g}, {first.y:g}) um")
+                        findings.append(f"{_count(outside.count(), 'device')} of {parent.name} outside the "
+                                        f"{name} hole, one near ({first.x:g}, {first.y:g}) um")
     return findings
 
 
