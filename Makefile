@@ -7,11 +7,11 @@ CONFIG := signoff/chargepump.toml
 # runs a stage and prints its seconds, for the budget table
 timed = start=$$(date +%s); $(1); status=$$?; echo "stage $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all test netlists layouts signoff pytest pending env sink-dc sink-dc-flat sink-dc-short-cascode model-range clean
+.PHONY: all test netlists layouts check-geometry signoff pytest pending env sink-dc sink-dc-flat sink-dc-short-cascode model-range clean
 
 all: netlists layouts signoff
 
-test: netlists layouts pytest signoff pending
+test: netlists layouts check-geometry pytest signoff pending
 
 env:
 	@test -n "$$PDK_ROOT" || { echo "PDK_ROOT is not set; it must name the folder that holds sky130A"; exit 1; }
@@ -27,6 +27,10 @@ netlists: env $(VENV)/installed
 
 layouts: env $(VENV)/installed
 	@$(call timed,$(PY) -m kaot.build layouts $(BUILD),layouts)
+
+# checks the GDS already in $(BUILD)/gds without building it, for every cell in kaot.build CELLS
+check-geometry: $(VENV)/installed
+	@$(call timed,$(PY) -m kaot.geometry $(BUILD)/gds,check-geometry)
 
 pytest: $(VENV)/installed
 	@$(call timed,$(PY) -m pytest -q,pytest)
