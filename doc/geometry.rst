@@ -1,0 +1,65 @@
+Geometry check
+==============
+
+Extraction cannot see the order of the fingers in a common-centroid array or whether a guard ring is closed, so ``kaot.geometry`` checks both on the built GDS. Every subcell of a cell, at any depth, whose name begins with ``ccm_``, ``bin_``, ``xcp_`` or ``ring_`` is examined. The subcells are found in the GDS by their names, and a sidecar file written by the layout build gives the intended pattern of each.
+
+Arrays
+------
+
+A finger is a poly gate over diffusion (66/20 over 65/20). Each finger is assigned to its device by tracing both of its source/drain sides through licon, li1, mcon, met1, via, met2 and any higher cuts and metals to the labels of the subcell (texts on datatype 5 of each metal, for example 69/5 on met2). A finger with both sides on the source net that the sidecar names is a dummy. Otherwise the side that is not on the source net is its drain, and the drain's label names its device.
+
+Fingers are grouped into rows by their gates' vertical extent, bottom row first and left to right within a row. The array centre is the midpoint of the outermost finger centres, dummies included, which for one row is the midpoint of its first and last finger. An array passes when all of the following hold:
+
+- every row begins and ends with a dummy;
+- the centroid of every device's fingers lies less than one manufacturing grid step (5 nm) from the array centre;
+- within each row, finger k and the k-th finger from the right belong to the same device and mirror each other about the centre line to less than 5 nm;
+- the traced pattern equals the pattern in the sidecar.
+
+A finger side that reaches no label or two different labels is a finding, and so is a finger with neither side on the source net. A label that sits on no shape of its metal is a finding. The source net and every drain in the sidecar must be labelled in the subcell. Only ``ccm_`` arrays are checked so far. A ``bin_`` or ``xcp_`` subcell gives the finding ``no check for prefix bin_ yet``, so a cell that holds one cannot pass.
+
+Guard rings
+-----------
+
+In a ``ring_`` subcell, tap (65/44), li1 and met1 must each merge into exactly one polygon with exactly one hole. Every cell that places the ring must have devices, and all of them (poly over diffusion, flattened, the ring left out) must lie inside the hole of each of the three layers.
+
+Sidecar
+-------
+
+``python -m kaot.build layouts`` writes ``CELL.geometry.json`` beside every ``CELL.gds``. The intents come from the primitives that the cell object holds (``Mirror.intent()`` and ``Ring.intent()``), for every prefixed subcell placed in its laygo2 design, and the build fails when a placed subcell has no primitive to give its intent. The file holds one object:
+
+==============  ============================================================================
+key             content
+==============  ============================================================================
+``written_by``  ``"kaot.build"``, the first key
+``cell``        the top cell name
+``subcells``    one entry a subcell, keyed by cell name
+==============  ============================================================================
+
+Each entry names its ``primitive``, which must match the prefix of its name.
+
+=============  ===============  ===========================================================================
+primitive      key              content
+=============  ===============  ===========================================================================
+``ccm``        ``source``       the common source net, ``"S"``
+``ccm``        ``rows``         one list a row, bottom row first, with the drain net of every finger from left to right and ``null`` for a dummy
+``ring``       ``kind``         ``"psub"`` or ``"nwell"``
+=============  ===============  ===========================================================================
+
+A sidecar that is missing, is not JSON, is empty, lists no subcells, names another writer or cell, or holds a malformed entry fails the cell. A subcell in the GDS that the sidecar lacks, and an entry that the GDS lacks, are findings as well.
+
+Command line
+------------
+
+``python -m kaot.geometry FOLDER [CELL ...]`` checks ``FOLDER/CELL.gds`` against ``FOLDER/CELL.geometry.json`` for each cell given, or for every cell in ``kaot.build.CELLS`` when none is given. ``make check-geometry`` runs it on build/gds without building anything, so a cell whose GDS was not built fails. ``make test`` runs it after the layouts.
+
+Each finding is printed on one line, as in ``kaot_cp_sink: ccm_n_w14_l4_u2_r2x2_d1_XA_XB: device XA centroid 5 nm from the array centre``. A cell that passes prints one line naming the subcells that were checked. Row and finger numbers in findings count from 0, like the lists in the sidecar.
+
+======  ===================================================================
+status  meaning
+======  ===================================================================
+0       every cell passed
+1       at least one finding, including a missing GDS, top cell or sidecar
+2       the check of a cell stopped on an error, printed as ``check failed``
+======  ===================================================================
+
+The check of kaot_cp_sink takes about 0.03 s, and the whole command about 0.5 s. A sink with a 5.5 mm mirror row of 240 fingers took 0.8 s of check and 3 s in all.

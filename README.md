@@ -9,6 +9,7 @@ KAOT is a Python layout library for SKY130 thick-oxide analog design. Its primit
 | `make` | creates .venv from python3 on first use, builds every netlist and layout, and runs the sign-off once |
 | `make test` | builds, runs pytest, runs the sign-off once, and prints signoff/pending |
 | `make netlists`, `make layouts`, `make signoff` | one stage each |
+| `make check-geometry` | the centroid and guard-ring check of every built GDS in build/gds against its sidecar (doc/geometry.rst), without building |
 | `make sink-dc` | the DC runs of kaot_cp_sink at the five corners and at tt -40 C and 85 C, one build folder each (see the kaot_cp_sink datasheet) |
 | `make sink-dc-flat` | the same runs on a flat netlist written by hand, the second calculation of the sink's DC figures |
 | `make sink-dc-short-cascode` | the sink's output current with 0.5 um cascodes, the reason for their 1 um length |
@@ -40,7 +41,7 @@ These come with the machine image, not from a package registry. Debian serves ng
 | kaot/chargepump | kaot_cp_sink and its provisional sizes |
 | signoff | the locked specification, the sign-off configuration and the pending list |
 | benches | ngspice decks |
-| doc | datasheets, the design review table and the CI budget, in reStructuredText |
+| doc | datasheets, the geometry check, the design review table and the CI budget, in reStructuredText |
 | tests | pytest, cases/ for inputs the project writes, fixtures/ for files taken from elsewhere |
 
 Open items stand in signoff/pending, one row each, and `make test` prints them.
