@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan of KAOT architecture carries a fix for each of the findings R1 to R20 of Design review. R1 to R10 came from the first reading of the plan, R11 to R14 from the second, R15 to R19 from the third, and R20 was found later. The table gives each finding's failing case, its severity, the fix and the test or run that covers it today. The tests today are tests/test_mos.py, test_mirror.py, test_sink.py, test_ring.py, test_route.py, test_names.py and test_export.py, and the CI run (``.ci/run``, which calls ``make test`` and with it the sign-off of kaot_cp_sink). Where nothing covers a finding yet, the entry names the step of KAOT architecture, Order of work that brings its test.
+The plan of KAOT architecture carries a fix for each of the findings R1 to R20 of Design review. R1 to R10 came from the first reading of the plan, R11 to R14 from the second, R15 to R19 from the third, and R20 was found later. The table gives each finding's failing case, its severity, the fix and the test or run that covers it today. The tests today are tests/test_mos.py, test_mirror.py, test_sink.py, test_ring.py, test_route.py, test_names.py, test_export.py and test_geometry.py, and the CI run (``.ci/run``, which calls ``make test`` and with it the sign-off of kaot_cp_sink). Where nothing covers a finding yet, the entry names the step of KAOT architecture, Order of work that brings its test.
 
 A finding is high where a row of the specification or the geometry check would fail whatever the design or pass a faulty one, medium where the verdicts hold but CI time, a budget term or a figure would be wrong, and low where only the planning is affected.
 
@@ -38,7 +38,7 @@ A finding is high where a row of the specification or the geometry check would f
      - The geometry check examined only the subcells that its sidecar named, so a missing, empty or stale sidecar passed with nothing checked.
      - high
      - Arrays and rings are found in the GDS by cell-name prefix, and the check fails when the sidecar is missing, unreadable, empty or differs from the GDS.
-     - None yet. Step 2 (geometry check).
+     - tests/test_geometry.py: test_missing_sidecar_fails, test_unusable_sidecar_fails (unreadable, empty and malformed), test_sidecar_lacking_a_subcell_fails and test_sidecar_entry_missing_from_gds_fails.
    * - R6
      - A worst-of-three figure against a two-sided window lets 0.93 at one point hide 1.12 at another, and an offset ramp that ends before the flip voids the run.
      - high
