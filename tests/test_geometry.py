@@ -5,14 +5,15 @@ import sys
 from pathlib import Path
 from types import SimpleNamespace
 
+import gdstk
 import pytest
 
 from kaot import build, geometry
 from kaot.chargepump.sink import NAME as SINK, Sink
-from kaot.geometry import check_cell, intents, main, sidecar_path
+from kaot.geometry import check_cell, intents, main, sidecar_path, write_sidecar
 from kaot.primitives.mirror import Mirror
 from kaot.primitives.ring import Ring
-from tests.drawing import CELL, COLUMNS, MIRROR, RING, columns_of, draw_case, pattern_of
+from tests.drawing import CELL, COLUMNS, MIRROR, RING, columns_of, draw_case, pattern_of, ring_cell
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -21,7 +22,7 @@ def findings(folder):
     return check_cell(folder, CELL)[0]
 
 
-def only(lines, text):
+def matching(lines, text):
     """the findings that contain text, after asserting that there is at least one"""
     hits = [line for line in lines if text in line]
     assert hits, lines
@@ -71,9 +72,9 @@ def test_built_sink_with_swapped_units_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(Mirror, "units", swapped)
     build.layouts(tmp_path)
     lines = check_cell(tmp_path / "gds", SINK)[0]
-    only(lines, "device XA centroid")
-    only(lines, "device XB centroid")
-    only(lines, "are not mirror images")
+    matching(lines, "device XA centroid")
+    matching(lines, "device XB centroid")
+    matching(lines, "are not mirror images")
 
 
 def test_built_sink_with_open_ring_fails(tmp_path, monkeypatch):
@@ -111,16 +112,16 @@ def test_swapped_pair_fails(tmp_path, first, second):
     columns[first], columns[second] = columns[second], columns[first]
     draw_case(tmp_path, columns)
     lines = findings(tmp_path)
-    only(lines, "device XA centroid")
-    only(lines, "device XB centroid")
-    only(lines, "are not mirror images")
+    matching(lines, "device XA centroid")
+    matching(lines, "device XB centroid")
+    matching(lines, "are not mirror images")
     assert not [line for line in lines if "sidecar" in line]
 
 
 @pytest.mark.parametrize("finger, device, shift", [(2, "XA", 20), (4, "XB", -20)])
 def test_centroid_one_grid_step_off_fails(tmp_path, finger, device, shift):
     draw_case(tmp_path, shifts={finger: shift})
-    only(findings(tmp_path), f"device {device} centroid 5 nm from the array centre")
+    matching(findings(tmp_path), f"device {device} centroid 5 nm from the array centre")
 
 
 @pytest.mark.parametrize("finger, shift", [(2, 16), (4, -16)])
@@ -128,7 +129,7 @@ def test_centroid_just_inside_one_grid_step(tmp_path, finger, shift):
     draw_case(tmp_path, shifts={finger: shift})
     lines = findings(tmp_path)
     assert not [line for line in lines if "centroid" in line]
-    only(lines, "nm from the mirror position")
+    matching(lines, "nm from the mirror position")
 
 
 @pytest.mark.parametrize("units, text", [
@@ -137,7 +138,7 @@ def test_centroid_just_inside_one_grid_step(tmp_path, finger, shift):
 ], ids=["left", "right"])
 def test_missing_dummy_fails(tmp_path, units, text):
     draw_case(tmp_path, columns_of(units))
-    only(findings(tmp_path), text)
+    matching(findings(tmp_path), text)
 
 
 def test_traced_pattern_differs_from_intent(tmp_path):
@@ -145,24 +146,46 @@ def test_traced_pattern_differs_from_intent(tmp_path):
     draw_case(tmp_path, intent=intent)
     lines = findings(tmp_path)
     assert len(lines) == 1
-    only(lines, "row 0 differs from the sidecar at 8 fingers, first at finger 2 (XA, the sidecar gives XB)")
+    matching(lines, "row 0 differs from the sidecar at 8 fingers, first at finger 2 (XA, the sidecar gives XB)")
 
 
 @pytest.mark.parametrize("label", ["XB", "S"])
 def test_missing_label_fails(tmp_path, label):
     draw_case(tmp_path, omit_labels=(label,))
-    only(findings(tmp_path), f"{MIRROR}: no label {label}")
+    matching(findings(tmp_path), f"{MIRROR}: no label {label}")
 
 
 def test_drain_reaching_no_label_fails(tmp_path):
     draw_case(tmp_path, opens=(5,))
-    lines = only(findings(tmp_path), "side reaches no label")
+    lines = matching(findings(tmp_path), "side reaches no label")
     assert len(lines) == 2
 
 
 def test_drain_reaching_two_labels_fails(tmp_path):
     draw_case(tmp_path, shorts={5: "XA"})
-    only(findings(tmp_path), "side reaches labels XA, XB")
+    matching(findings(tmp_path), "side reaches labels XA, XB")
+
+
+def test_finger_with_neither_side_on_source_fails(tmp_path):
+    columns = list(COLUMNS)
+    columns[4] = "XB"
+    draw_case(tmp_path, columns)
+    lines = matching(findings(tmp_path), "neither on the source net S")
+    assert len(lines) == 2
+
+
+def test_finger_off_the_diffusion_end_fails(tmp_path):
+    draw_case(tmp_path, shifts={0: -1000})
+    matching(findings(tmp_path), "row 0 finger 0 at x = 0.42 um has 1 source/drain side, not 2")
+
+
+def test_label_off_its_metal_fails(tmp_path):
+    gds = draw_case(tmp_path)
+    library = gdstk.read_gds(gds)
+    cell = next(cell for cell in library.cells if cell.name == MIRROR)
+    cell.add(gdstk.Label("XA", (-5, -5), layer=69, texttype=5))
+    library.write_gds(gds)
+    matching(findings(tmp_path), "label XA sits on no met2 shape")
 
 
 # guard rings
@@ -177,14 +200,25 @@ def test_device_outside_ring_fails(tmp_path):
     draw_case(tmp_path, outside=True)
     lines = findings(tmp_path)
     assert len(lines) == 3
-    only(lines, f"1 device of {CELL} outside the tap hole")
+    matching(lines, f"1 device of {CELL} outside the tap hole")
+
+
+def test_ring_around_no_device_fails(tmp_path):
+    library = gdstk.Library("kaot", unit=1e-6, precision=1e-9)
+    top, ring = gdstk.Cell(CELL), ring_cell(5000, 5000)
+    top.add(gdstk.Reference(ring))
+    library.add(top, ring)
+    gds = tmp_path / f"{CELL}.gds"
+    library.write_gds(gds)
+    write_sidecar(gds, CELL, {RING: {"primitive": "ring", "kind": "psub"}})
+    assert findings(tmp_path) == [f"{RING}: guards no device in {CELL}"]
 
 
 # sidecar states
 
 def test_missing_sidecar_fails(tmp_path):
     draw_case(tmp_path, sidecar=False)
-    only(findings(tmp_path), "no sidecar at")
+    matching(findings(tmp_path), "no sidecar at")
 
 
 @pytest.mark.parametrize("text, reason", [
@@ -202,8 +236,8 @@ def test_unusable_sidecar_fails(tmp_path, text, reason):
     gds = draw_case(tmp_path)
     sidecar_path(gds).write_text(text)
     lines = findings(tmp_path)
-    only(lines, reason)
-    only(lines, f"{MIRROR}: not checked")
+    matching(lines, reason)
+    matching(lines, f"{MIRROR}: not checked")
 
 
 def test_sidecar_lacking_a_subcell_fails(tmp_path):
@@ -230,19 +264,19 @@ def test_prefix_without_a_check_fails(tmp_path):
 # GDS states
 
 def test_missing_gds_fails(tmp_path):
-    only(findings(tmp_path), "no GDS at")
+    matching(findings(tmp_path), "no GDS at")
 
 
 def test_unreadable_gds_fails(tmp_path):
     (tmp_path / f"{CELL}.gds").write_bytes(b"not a layout")
-    only(findings(tmp_path), "cannot read")
+    matching(findings(tmp_path), "cannot read")
 
 
 def test_missing_top_cell_fails(tmp_path):
     gds = draw_case(tmp_path)
     gds.rename(tmp_path / "kaot_other.gds")
     sidecar_path(gds).rename(tmp_path / "kaot_other.geometry.json")
-    only(check_cell(tmp_path, "kaot_other")[0], "no top cell kaot_other")
+    matching(check_cell(tmp_path, "kaot_other")[0], "no top cell kaot_other")
 
 
 # command line
