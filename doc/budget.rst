@@ -15,6 +15,8 @@ signoff    9        DRC, LVS and extraction of kaot_cp_sink, no bench yet
 total      91
 =========  =======  =============================================================
 
+The check-geometry stage came after that run. Run alone on the development machine (commit 33c51a4), it printed 1 s to 2 s, and tests/test_geometry.py added 45 tests and about 8 s to pytest (the whole suite, 226 tests, took 41 s with other jobs running).
+
 Sign-off runs
 -------------
 
