@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan of KAOT architecture carries a fix for each of the findings R1 to R20 of Design review. R1 to R10 came from the first reading of the plan, R11 to R14 from the second, R15 to R19 from the third, and R20 was found later. The table gives each finding's failing case, its severity, the fix and the test or run that covers it today. The tests today are tests/test_mos.py, test_mirror.py, test_sink.py, test_ring.py, test_route.py, test_names.py, test_export.py and test_geometry.py, and the CI run (``.ci/run``, which calls ``make test`` and with it the sign-off of kaot_cp_sink). Where nothing covers a finding yet, the entry names the step of KAOT architecture, Order of work that brings its test.
+The plan of KAOT architecture carries a fix for each of the findings R1 to R20 of Design review. R1 to R10 came from the first reading of the plan, R11 to R14 from the second, R15 to R19 from the third, and R20 was found later. The table gives each finding's failing case, its severity, the fix and the test or run that covers it today. The tests today are tests/test_mos.py, test_mirror.py, test_sink.py, test_source.py, test_ring.py, test_route.py, test_names.py, test_export.py and test_geometry.py, and the CI run (``.ci/run``, which calls ``make test`` and with it the geometry check and the sign-off of kaot_cp_sink and kaot_cp_source). Where nothing covers a finding yet, the entry names the step of KAOT architecture, Order of work that brings its test.
 
 A finding is high where a row of the specification or the geometry check would fail whatever the design or pass a faulty one, medium where the verdicts hold but CI time, a budget term or a figure would be wrong, and low where only the planning is affected.
 
@@ -48,7 +48,7 @@ A finding is high where a row of the specification or the geometry check would f
      - ``make`` and ``make test`` each ran the sign-off, and fault builds ran it again, which does not fit 60 minutes on 2 cores.
      - medium
      - Each of ``make`` and ``make test`` runs the sign-off once, fault builds call ``make netlists layouts``, and the budget is a table of runs and measured seconds.
-     - The CI run, which prints the seconds of each stage with one sign-off under ``make test``, and the stage table of CI budget. Fault builds: none yet, step 2 (first faults).
+     - The CI run, which prints the seconds of each stage with one sign-off under ``make test``, and the stage table of CI budget. Fault builds: the centroid_swap and guard_ring_open entries of signoff/chargepump.toml, whose build is ``make netlists layouts`` and whose command is ``make check-geometry``, caught in the sign-off's faults check.
    * - R8
      - The comparator's offset moves about 42 mV per fF of imbalance on an integrating node, so one-sided routing fails offset_systematic after extraction.
      - high

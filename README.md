@@ -7,7 +7,7 @@ KAOT is a Python layout library for SKY130 thick-oxide analog design. Its primit
 | command | effect |
 |---|---|
 | `make` | creates .venv from python3 on first use, builds every netlist and layout, and runs the sign-off once |
-| `make test` | builds, runs pytest, runs the sign-off once, and prints signoff/pending |
+| `make test` | builds, runs the geometry check and pytest, runs the sign-off once, and prints signoff/pending |
 | `make netlists`, `make layouts`, `make signoff` | one stage each |
 | `make check-geometry` | the centroid and guard-ring check of every built GDS in build/gds against its sidecar (doc/geometry.rst), without building |
 | `make sink-dc` | the DC runs of kaot_cp_sink at the five corners and at tt -40 C and 85 C, one build folder each (see the kaot_cp_sink datasheet) |
@@ -36,12 +36,13 @@ These come with the machine image, not from a package registry. Debian serves ng
 
 | folder | content |
 |---|---|
+| kaot/geometry.py | the centroid and guard-ring check of built GDS |
 | kaot/tech | SKY130 layers, the design-rule values under the kit's rule names, and the laygo2 grids with via templates |
-| kaot/primitives | thick-oxide MOS (mos_) and 1-D common-centroid mirror (ccm_), each row with its own body tap, and the psub guard ring (ring_) |
-| kaot/chargepump | kaot_cp_sink and its provisional sizes |
+| kaot/primitives | thick-oxide MOS (mos_) and 1-D common-centroid mirror (ccm_), each row with its own body tap, and the psub and nwell guard rings (ring_) |
+| kaot/chargepump | kaot_cp_sink, kaot_cp_source and their provisional sizes |
 | signoff | the locked specification, the sign-off configuration and the pending list |
 | benches | ngspice decks |
 | doc | datasheets, the geometry check, the design review table and the CI budget, in reStructuredText |
-| tests | pytest, cases/ for inputs the project writes, fixtures/ for files taken from elsewhere |
+| tests | pytest, cases/ for inputs the project writes, fixtures/ for files taken from elsewhere, faults/ for the planted faults that the sign-off applies to a copy of the project |
 
 Open items stand in signoff/pending, one row each, and `make test` prints them.
