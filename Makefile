@@ -7,7 +7,7 @@ CONFIG := signoff/chargepump.toml
 # runs a stage and prints its seconds, for the budget table
 timed = start=$$(date +%s); $(1); status=$$?; echo "stage $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all test netlists layouts signoff pytest pending env sink-dc sink-dc-flat sink-dc-short-cascode model-range clean
+.PHONY: all test netlists layouts signoff pytest pending env sink-dc sink-dc-flat sink-dc-short-cascode source-dc model-range clean
 
 all: netlists layouts signoff
 
@@ -38,42 +38,53 @@ pending:
 	@echo "open items in signoff/pending:"
 	@cat signoff/pending
 
-# corner and temperature of each sink run; note that in this kit the fs section is
-# slow N and fast P for the g5v0d10v5 devices, the opposite of its header comment
-SINK_RUNS := tt_27 ss_85 ff_-40 sf_85 fs_-40 tt_-40 tt_85
+# corner and temperature of each DC run, and the supply of each corner; note that in this kit
+# the fs section is slow N and fast P for the g5v0d10v5 devices, the opposite of its header comment
+DC_RUNS := tt_27 ss_85 ff_-40 sf_85 fs_-40 tt_-40 tt_85
+CORNER_VDD := tt:3.3 ss:3.0 ff:3.6 sf:3.0 fs:3.0
 SINK_FIGURES := iout_0p8_ua iout_1p65_ua iout_2p5_ua change_0p8_pct change_2p5_pct \
 	mirror_margin_0p8_v mirror_margin_1p65_v reference_margin_v cascode_margin_0p8_v \
 	rout_mohm rout_estimate_mohm compliance_v
 SHORT_CASCODE_FIGURES := iout_0p8_ua iout_1p65_ua iout_2p5_ua change_0p8_pct change_2p5_pct
+SOURCE_FIGURES := vdd_v vcasp_v iout_0p8_ua iout_1p65_ua iout_2p5_ua change_0p8_pct change_2p5_pct \
+	mirror_margin_2p5_v mirror_margin_1p65_v reference_margin_v cascode_margin_2p5_v \
+	rout_mohm rout_estimate_mohm compliance_v
 MODELS = $$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice
 
 # runs deck $(1) once per corner in $(BUILD)/$(2)/CORNER_TEMPERATURE, then prints figures $(3) by run.
+# Each run's conditions.spice holds the models, the temperature and the parameter vdd of its corner,
+# which a deck without a supply leaves unused.
 # a failed run or a missing or non-numeric figure stops make, because ngspice exits 0 when a measure fails
-define sink_runs
-@for run in $(SINK_RUNS); do \
+define dc_runs
+@for run in $(DC_RUNS); do \
 	folder=$(BUILD)/$(2)/$$run; mkdir -p $$folder; \
-	printf '.lib %s %s\n.temp %s\n' "$(MODELS)" $${run%_*} $${run#*_} > $$folder/conditions.spice; \
+	vdd=; for pair in $(CORNER_VDD); do [ "$${pair%%:*}" = "$${run%_*}" ] && vdd=$${pair#*:}; done; \
+	test -n "$$vdd" || { echo "no supply for the corner of run $$run in CORNER_VDD"; exit 1; }; \
+	printf '.lib %s %s\n.temp %s\n.param vdd=%s\n' "$(MODELS)" $${run%_*} $${run#*_} $$vdd > $$folder/conditions.spice; \
 	(cd $$folder && ngspice -b $(CURDIR)/$(1) > run.out 2>&1) || { echo "ngspice failed, see $$folder/run.out"; exit 1; }; \
 	for figure in $(3); do \
 		grep -Eq "^$$figure *= +-?[0-9.]+e[-+][0-9]+$$" $$folder/run.out || { echo "$$figure missing from $$folder/run.out"; exit 1; }; \
 	done; \
 done
-@printf '%-22s' figure; for run in $(SINK_RUNS); do printf '%11s' $$run; done; echo
+@printf '%-22s' figure; for run in $(DC_RUNS); do printf '%11s' $$run; done; echo
 @for figure in $(3); do \
 	printf '%-22s' $$figure; \
-	for run in $(SINK_RUNS); do printf '%11.5g' $$(sed -n "s/^$$figure *= *//p" $(BUILD)/$(2)/$$run/run.out); done; \
+	for run in $(DC_RUNS); do printf '%11.5g' $$(sed -n "s/^$$figure *= *//p" $(BUILD)/$(2)/$$run/run.out); done; \
 	echo; \
 done
 endef
 
 sink-dc: env netlists
-	$(call sink_runs,benches/sink_dc.sp,sink-dc,$(SINK_FIGURES))
+	$(call dc_runs,benches/sink_dc.sp,sink-dc,$(SINK_FIGURES))
 
 sink-dc-flat: env
-	$(call sink_runs,benches/sink_dc_flat.sp,sink-dc-flat,$(SINK_FIGURES))
+	$(call dc_runs,benches/sink_dc_flat.sp,sink-dc-flat,$(SINK_FIGURES))
 
 sink-dc-short-cascode: env
-	$(call sink_runs,benches/sink_dc_short_cascode.sp,sink-dc-short-cascode,$(SHORT_CASCODE_FIGURES))
+	$(call dc_runs,benches/sink_dc_short_cascode.sp,sink-dc-short-cascode,$(SHORT_CASCODE_FIGURES))
+
+source-dc: env netlists
+	$(call dc_runs,benches/source_dc.sp,source-dc,$(SOURCE_FIGURES))
 
 # sizes at both edges of the model bins, as device:W:L in um, and whether ngspice finds a bin;
 # the limits in kaot/tech/rules.py come from this run
