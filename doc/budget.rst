@@ -32,4 +32,6 @@ DRC time grows with the drawing, so the sizes that the sizing code picks set it.
 
 The DC runs of kaot_cp_sink (``make sink-dc``, ``make sink-dc-flat`` and ``make sink-dc-short-cascode``) are not part of CI. Each makes seven runs of about 9 s, nearly all of it in loading the kit's models through libs.tech/combined, and took 64 s to 72 s in all on the development machine (commit 1776d1c).
 
+The DC runs of kaot_cp_source (``make source-dc``) are not part of CI either. It makes seven runs of about 9 s each (8.7 s at tt 27 C and 8.8 s at ss 85 C, each timed alone) and took 64 s in all, netlists included, on the development machine (commit 7be4618).
+
 ``make model-range`` is not part of CI either. It makes twelve runs and took 105 s on the sources of commit 0dd8074.
