@@ -1,7 +1,7 @@
 kaot_cp_source
 ==============
 
-kaot_cp_source is the cascoded PMOS current source of the charge pump, the mirror image of kaot_cp_sink. A wide-swing cascode mirror copies the reference current, which an external sink draws out of IREF, to OUT, where it is sourced. The mirror pair is one common-centroid row (ccm\_) with one dummy unit at each end, each branch has its cascode (mos\_) in a row above the mirror, and a closed nwell guard ring surrounds the cell; the ring's nwell covers the ring and everything inside it.
+kaot_cp_source is the cascoded PMOS current source of the charge pump, the mirror image of kaot_cp_sink. A wide-swing cascode mirror copies the reference current, which an external sink draws out of IREF, to OUT, where it is sourced. The mirror pair is one common-centroid row (ccm\_) with one dummy unit at each end, each branch has its cascode (mos\_) in a row above the mirror, and a closed nwell guard ring surrounds the cell. The ring's nwell covers the ring and everything inside it.
 
 Ports
 -----
@@ -35,7 +35,7 @@ In build/netlist/kaot_cp_source.spice the mirror subcircuit ccm_p_w14_l4_u2_r4x4
 DC characterisation
 -------------------
 
-The schematic netlist from the build (build/netlist/kaot_cp_source.spice) was simulated by ``make source-dc`` on commit 7be4618 from a clean tree (benches/source_dc.sp, ngspice 45, one thread a run) at the five corners of the specification and at tt -40 C and 85 C. Each run takes VDD from its corner: 3.3 V at tt (also at -40 C and 85 C), 3.0 V at ss, sf and fs, and 3.6 V at ff; make writes it as the parameter vdd into the run's conditions.spice with the kit's corner section and the temperature. IREF draws 20 uA out of the pin into an ideal current source, VCASP is an ideal source at VDD - 1.42 V, and OUT is held by a voltage source. The cell holds no resistor or capacitor, so the corners' resistance and capacitance settings do not enter. Note that in this kit's model files the fs section lowers the threshold of pfet_g5v0d10v5 by 81 mV in magnitude (XB at 27 C: 0.928 V against 1.010 V at tt) and the sf section raises it by 81 mV (1.091 V), so fs is slow N and fast P for these devices, the opposite of its header comment.
+The schematic netlist from the build (build/netlist/kaot_cp_source.spice) was simulated by ``make source-dc`` on commit 7be4618 from a clean tree (benches/source_dc.sp, ngspice 45, one thread a run) at the five corners of the specification and at tt -40 C and 85 C. Each run takes VDD from its corner: 3.3 V at tt (also at -40 C and 85 C), 3.0 V at ss, sf and fs, and 3.6 V at ff. make writes it as the parameter vdd into the run's conditions.spice, together with the kit's corner section and the temperature. IREF draws 20 uA out of the pin into an ideal current source, VCASP is an ideal source at VDD - 1.42 V, and OUT is held by a voltage source. The cell holds no resistor or capacitor, so the corners' resistance and capacitance settings do not enter. Note that in this kit's model files the fs section lowers the threshold of pfet_g5v0d10v5 by 81 mV in magnitude (XB at 27 C: 0.928 V against 1.010 V at tt) and the sf section raises it by 81 mV (1.091 V), so fs is slow N and fast P for these devices, the opposite of its header comment.
 
 The bench sets reltol to 1e-6. With the default of 1e-3 a DC sweep point may stop as far as 0.1% of IOUT from the exact solution, close to the linear step from the point before, and that is as large as the changes measured here: the change from 1.65 V to 2.5 V at tt 27 C came out -0.084% with the default against -0.108% with 1e-6. With 1e-6 the sweep's currents agree at every run, to the six digits compared, with separate operating points at 0.8, 1.65 and 2.5 V.
 
@@ -60,18 +60,18 @@ output resistance at 1.65 V (MOhm)         56.2      58.4      37.4      32.2   
 compliance (V)                             2.970     2.637     3.265     2.627     2.719     2.614     2.932
 =========================================  ========  ========  ========  ========  ========  ========  ========
 
-The issue asked for the OUT current against the reference from one ngspice DC run at tt of the schematic, and at VDD = 3.0 V and OUT = 2.5 V at the ss corner. Both are in the table: at tt 27 C IOUT is 20.009 uA at OUT = 1.65 V against the 20 uA drawn from IREF, and the ss run, which is at 85 C and VDD = 3.0 V, gives 19.974 uA at OUT = 2.5 V, 0.13% below the reference.
+At tt 27 C IOUT is 20.009 uA at OUT = 1.65 V against the 20 uA drawn from IREF. The ss run, at 85 C and VDD = 3.0 V, gives 19.974 uA at OUT = 2.5 V, 0.13% below the reference.
 
 Targets not met
 ~~~~~~~~~~~~~~~
 
 KAOT architecture (Charge pump) asks that every mirror device stay at least 0.1 V above its saturation voltage, that the cascode stay saturated at VDD = 3.0 V and OUT = 2.5 V, and that the source's current change from OUT = 1.65 V to 2.5 V by no more than its share of the 0.3% VCTRL budget, taken here as half of it, 0.15%. With the fixed VCASP = VDD - 1.42 V of the sizes file, on commit 7be4618:
 
-- The mirror is less than 0.1 V above saturation at six of the seven runs; only tt 85 C holds it (0.121 V). The worst is tt -40 C, where XB sits 0.005 V above its saturation voltage at OUT = 2.5 V and XA 0.008 V. At the corners with VDD = 3.0 V, XB has 0.078 V at ss 85 C, 0.045 V at sf 85 C and 0.075 V at fs -40 C at OUT = 2.5 V, and 0.045 V at ff -40 C.
+- The mirror is less than 0.1 V above saturation at six of the seven runs, and only tt 85 C holds it (0.121 V). The worst is tt -40 C, where XB sits 0.005 V above its saturation voltage at OUT = 2.5 V and XA 0.008 V. At the corners with VDD = 3.0 V, XB has 0.078 V at ss 85 C, 0.045 V at sf 85 C and 0.075 V at fs -40 C at OUT = 2.5 V, and 0.045 V at ff -40 C.
 - The change of IOUT from 1.65 V to 2.5 V exceeds 0.15% at sf 85 C (-0.245%) and at tt -40 C (-0.411%, the worst). ss 85 C (-0.146%) and ff -40 C (-0.142%) are just inside.
 - The output cascode stays saturated at OUT = 2.5 V at every run, least at ss 85 C with 0.079 V and sf 85 C with 0.113 V.
 
-The cause is the fixed offset of VCASP from VDD. XB's source-drain voltage is VDD - VCASP less the cascode's source-gate voltage, 1.42 V - VSG, whatever VDD is, so a threshold raised by the cold or by the slow P skew comes straight off the mirror's margin: the cascode's VSG is 1.258 V at tt -40 C against 1.092 V at tt 85 C. At the hot, low-supply corners the cascode's own margin is what shrinks instead, because at VDD = 3.0 V and OUT = 2.5 V only 0.5 V is left across XB and its cascode together. The charge pump's own cascode bias tracks the threshold (KAOT architecture, Charge pump) and must hold both edges. Until it does, the source fails the same condition as the sink under kaot:miss:cascode_bias_headroom in signoff/pending, whose text so far names only the sink.
+The cause is the fixed offset of VCASP from VDD. XB's source-drain voltage is VDD - VCASP less the cascode's source-gate voltage, 1.42 V - VSG, whatever VDD is, so a threshold raised by the cold or by the slow P skew comes straight off the mirror's margin: the cascode's VSG is 1.258 V at tt -40 C against 1.092 V at tt 85 C. At the hot, low-supply corners the cascode's own margin is what shrinks instead, because at VDD = 3.0 V and OUT = 2.5 V only 0.5 V is left across XB and its cascode together. The charge pump's own cascode bias tracks the threshold (KAOT architecture, Charge pump) and must hold both edges. Until it does, signoff/pending lists kaot:miss:source_cascode_headroom beside the sink's kaot:miss:cascode_bias_headroom.
 
 A scratch sweep of the offset of VCASP below VDD from 1.30 V to 1.90 V in 10 mV steps, at the same seven runs with the same bench settings and not committed, shows that no fixed offset meets all three conditions. Both mirror devices stay 0.1 V above saturation at every run only from about 1.54 V (set by tt -40 C), the output cascode stays saturated at OUT = 2.5 V at every run only up to 1.52 V (set by ss 85 C), and the change from 1.65 V to 2.5 V stays within 0.15% at every run from 1.48 V to 1.60 V (set by tt -40 C and ss 85 C). Offsets of 1.55 V to 1.60 V meet the margin and the change at every run while leaving the output cascode below its VDSAT at ss 85 C (by 0.039 V at 1.57 V, where that run's change is -0.119%) and, from 1.57 V, at sf 85 C. As advice only, an offset near 1.57 V centres the window of margin and change, which is about 60 mV wide, of the same order as the roughly 45 mV that the architecture gives for the bias that lifts VCASP above its replica. A fixed offset cannot hold the cascode's saturation as well, which is why the charge pump's bias is to track the threshold.
 
@@ -95,9 +95,9 @@ A closed ring of n-tap, one track (0.46 um) wide with its nsdm, li1 and met1, su
 
 Each row brings its nets out on met2 bars, one bar a net. The mirror drains and gate reach the cascodes through met3 wires in columns beside the devices, XA and the gate (IREF) on the left with the gate outermost and XB on the right, so that the two drains see wiring of the same kind. The cascode gates are joined by one met2 wire between the two cascodes, and the mirror's source and body bars and the cascodes' body bars run on met2 to vias on the ring's met1. IREF, VCASP and OUT are labelled on their met2 bars and VDD on the ring's met1.
 
-With the sizes above, the ring's outer edge measures 98.9 um by 35.88 um (the mirror row alone is 93.38 um wide), and the nwell 99.56 um by 36.54 um.
+With the sizes above, the ring's outer edge measures 98.9 um by 35.88 um (the mirror row alone is 93.38 um wide), and the nwell 99.56 um by 36.54 um. The layout passed DRC, LVS and extraction in ``signoff run signoff/chargepump.toml`` on commit 8979d61, whose area figure, 3637.9 um2, is the bounding box of every layer and so includes the nwell.
 
 Not covered yet
 ---------------
 
-The runs above use the schematic netlist with a fixed, ideal VCASP referred to VDD. The extracted netlist, the charge pump's own tracking cascode bias, the trim array that joins the UP branch at the output cascode's source, and the source together with the charge pump's switches are not simulated here, and neither is mismatch. kaot_cp_source is not yet listed in signoff/chargepump.toml, so its layout has not been through the sign-off's DRC, LVS and extraction. There is no second calculation of the source's figures on a flat netlist written by hand, as benches/sink_dc_flat.sp gives for the sink, and the bench's figure code has no pytest case on a stand-in netlist.
+The runs above use the schematic netlist with a fixed, ideal VCASP referred to VDD. The extracted netlist, the charge pump's own tracking cascode bias, the trim array that joins the UP branch at the output cascode's source, and the source together with the charge pump's switches are not simulated here, and neither is mismatch. There is no second calculation of the source's figures on a flat netlist written by hand, as benches/sink_dc_flat.sp gives for the sink, and the bench's figure code has no pytest case on a stand-in netlist.
