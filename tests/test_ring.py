@@ -1,6 +1,11 @@
+import klayout.db as kdb
 import pytest
+from laygo2.object.database import Design
 
-from kaot.primitives.ring import Ring
+from kaot.export import export
+from kaot.primitives.ring import KINDS, TAP, Ring
+from kaot.tech import grids, rules
+from kaot.tech.layers import DRAWING
 from kaot.tech.rules import RuleError
 
 
@@ -12,3 +17,70 @@ from kaot.tech.rules import RuleError
 def test_ring_parameters_refused(kind, width, height, parameter):
     with pytest.raises(RuleError, match=rf"^{parameter}: "):
         Ring(kind, width, height)
+
+
+SIZES = [(920, 920), (4600, 1840), (2760, 9660)]
+
+
+def ring_gds(kind, width, height, folder):
+    ring = Ring(kind, width, height)
+    design = Design(name="top_ring", libname="kaot")
+    design.place(ring.template().generate(name="ring"), grids.placement(), [0, 0])
+    layout = kdb.Layout()
+    layout.read(str(export(design, folder / "ring.gds")))
+    return ring, layout, layout.cell(ring.cellname)
+
+
+def region(layout, cell, layer):
+    index = layout.find_layer(*DRAWING[layer])
+    assert index is not None, layer
+    return kdb.Region(cell.begin_shapes_rec(index)).merged()
+
+
+@pytest.mark.parametrize("width, height", SIZES)
+def test_nwell_ring_layers(width, height, tmp_path):
+    _, layout, cell = ring_gds("nwell", width, height, tmp_path)
+    layers = {(layout.get_info(i).layer, layout.get_info(i).datatype)
+              for i in layout.layer_indexes() if not cell.shapes(i).is_empty()}
+    for layer in ("tap", "nsdm", "nwell", "hvi", "licon1", "li1", "mcon", "met1"):
+        assert DRAWING[layer] in layers, layer
+    for layer in ("psdm", "diff", "poly", "hvntm"):
+        assert DRAWING[layer] not in layers, layer
+
+
+@pytest.mark.parametrize("kind", KINDS)
+@pytest.mark.parametrize("width, height", SIZES)
+def test_ring_loops_have_one_hole(kind, width, height, tmp_path):
+    _, layout, cell = ring_gds(kind, width, height, tmp_path)
+    inner = kdb.Region(kdb.Box(TAP, TAP, TAP + width, TAP + height))
+    for layer in ("tap", "li1", "met1"):
+        loop = region(layout, cell, layer)
+        assert loop.count() == 1, layer
+        polygon = next(iter(loop.each()))
+        assert polygon.holes() == 1, layer
+
+        # the hole holds the whole inner box that the ring was asked for
+        hole = kdb.Region(kdb.Polygon(list(polygon.each_point_hole(0))))
+        assert (inner - hole).is_empty(), layer
+
+
+@pytest.mark.parametrize("width, height", SIZES)
+def test_nwell_encloses_ring_tap(width, height, tmp_path):
+    _, layout, cell = ring_gds("nwell", width, height, tmp_path)
+    nwell = region(layout, cell, "nwell")
+    tap = region(layout, cell, "tap")
+    assert nwell.count() == 1
+    assert (tap.sized(rules.NWELL_ENCLOSE_MV_NTAP.nm) - nwell).is_empty()
+    assert (tap.sized(rules.IMPLANT_ENCLOSE_DIFF.nm) - region(layout, cell, "nsdm")).is_empty()
+
+    # one well over the ring and everything inside it, with no hole
+    outer = kdb.Region(kdb.Box(0, 0, *Ring("nwell", width, height).outer()))
+    assert (outer - nwell).is_empty()
+    assert next(iter(nwell.each())).holes() == 0
+
+
+def test_ring_name_carries_kind():
+    nwell, psub = Ring("nwell", 1840, 920), Ring("psub", 1840, 920)
+    assert nwell.cellname.startswith("ring_nwell_")
+    assert psub.cellname.startswith("ring_psub_")
+    assert nwell.cellname != psub.cellname
