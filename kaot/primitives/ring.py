@@ -69,9 +69,12 @@ class Ring(Primitive):
         licon = rules.LICON_SIZE.nm // 2
         mcon = rules.MCON_SIZE.nm // 2
         cut = 0
-        for cuts, size, space, layer in ((licon, rules.LICON_SIZE.nm, rules.LICON_SPACE.nm, "licon1"),
-                                         (mcon, rules.MCON_SIZE.nm, rules.MCON_SPACE.nm, "mcon")):
-            along_x = cut_centres(0, outer_w, size, space, TAP // 2 - cuts)
+        for cuts, size, space, enclose, layer in (
+                (licon, rules.LICON_SIZE.nm, rules.LICON_SPACE.nm, rules.LI_LICON_ENCLOSE_END.nm, "licon1"),
+                (mcon, rules.MCON_SIZE.nm, rules.MCON_SPACE.nm, rules.MET1_MCON_ENCLOSE_END.nm, "mcon")):
+            # in a corner the strap's side edge runs close below an end cut too, and li.5 refuses two
+            # short adjacent edges, so the end cuts keep the full end enclosure from the strap's end
+            along_x = cut_centres(0, outer_w, size, space, strap_inset + enclose)
             along_y = cut_centres(TAP, outer_h - TAP, size, space, space)
             points = [(x, centre) for x in along_x] + [(x, outer_h - centre) for x in along_x]
             points += [(centre, y) for y in along_y] + [(outer_w - centre, y) for y in along_y]
