@@ -84,3 +84,40 @@ def test_ring_name_carries_kind():
     assert nwell.cellname.startswith("ring_nwell_")
     assert psub.cellname.startswith("ring_psub_")
     assert nwell.cellname != psub.cellname
+
+
+def drawn(ring, layer):
+    region = kdb.Region()
+    for element in ring.draw()[0].values():
+        if element.layer[0] == layer:
+            (x0, y0), (x1, y1) = element.xy
+            region.insert(kdb.Box(int(x0), int(y0), int(x1), int(y1)))
+    return region
+
+
+def enclosed_along_x_or_y(cut, metal, margin):
+    """whether the metal runs margin past both ends of the cut in one direction, as Magic checks li.5 and m1.5"""
+    def covered(*boxes):
+        return all((kdb.Region(box) - metal).is_empty() for box in boxes)
+
+    along_x = covered(kdb.Box(cut.left - margin, cut.bottom, cut.left, cut.top),
+                      kdb.Box(cut.right, cut.bottom, cut.right + margin, cut.top))
+    along_y = covered(kdb.Box(cut.left, cut.bottom - margin, cut.right, cut.bottom),
+                      kdb.Box(cut.left, cut.top, cut.right, cut.top + margin))
+    return along_x or along_y
+
+
+# one width for every remainder of the outer width in tracks modulo 17, the period at which the
+# end cuts of the 340 nm licon pitch come back to the same place against the 460 nm tracks
+@pytest.mark.parametrize("kind", KINDS)
+@pytest.mark.parametrize("width", range(2 * TAP, 19 * TAP, TAP))
+def test_ring_cuts_keep_end_enclosure(kind, width):
+    ring = Ring(kind, width, 4 * TAP)
+    for cut_layer, metal, rule in (("licon1", "li1", rules.LI_LICON_ENCLOSE_END),
+                                   ("mcon", "met1", rules.MET1_MCON_ENCLOSE_END)):
+        metal_region = drawn(ring, metal)
+        cuts = list(drawn(ring, cut_layer).each())
+        assert cuts, cut_layer
+        for cut in cuts:
+            box = cut.bbox()
+            assert enclosed_along_x_or_y(box, metal_region, rule.nm), (rule.name, box)
