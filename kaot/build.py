@@ -12,7 +12,13 @@ CELLS = {SINK: (Sink, "sink"), SOURCE: (Source, "source")}
 
 
 def _cells(sizes_path):
-    sizes = load_sizes(sizes_path)
+    try:
+        sizes = load_sizes(sizes_path)
+    except (OSError, ValueError) as error:
+        raise ValueError(f"{sizes_path}: cannot read the sizes: {error}") from None
+    missing = [f"{key} (for {name})" for name, (_, key) in CELLS.items() if key not in sizes]
+    if missing:
+        raise ValueError(f"{sizes_path}: no entry {', '.join(missing)}, and every cell is built from the one file")
     for name, (cell, key) in CELLS.items():
         yield name, cell(sizes[key])
 
@@ -47,7 +53,11 @@ def main(argv=None):
     parser.add_argument("outdir", nargs="?", default="build")
     parser.add_argument("--sizes", default=str(SIZES), help="sizes file (default: the committed one)")
     args = parser.parse_args(argv)
-    {"netlists": netlists, "layouts": layouts}[args.stage](args.outdir, args.sizes)
+    try:
+        {"netlists": netlists, "layouts": layouts}[args.stage](args.outdir, args.sizes)
+    except ValueError as error:
+        print(f"kaot.build: {error}", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -1,0 +1,31 @@
+import json
+
+import pytest
+
+from kaot import build
+from kaot.chargepump.sink import load_sizes
+
+
+@pytest.mark.parametrize("stage", ["netlists", "layouts"])
+@pytest.mark.parametrize("dropped", ["sink", "source"])
+def test_sizes_file_without_a_cell_is_refused(tmp_path, capsys, stage, dropped):
+    sizes = load_sizes()
+    del sizes[dropped]
+    path = tmp_path / "sizes.json"
+    path.write_text(json.dumps(sizes))
+    assert build.main([stage, str(tmp_path / "out"), "--sizes", str(path)]) == 1
+    assert f"no entry {dropped} (for kaot_cp_{dropped})" in capsys.readouterr().err
+    assert not list((tmp_path / "out").rglob("*.gds"))
+
+
+def test_garbled_sizes_file_is_refused(tmp_path, capsys):
+    path = tmp_path / "sizes.json"
+    path.write_text('{"sink": ')
+    assert build.main(["netlists", str(tmp_path / "out"), "--sizes", str(path)]) == 1
+    assert str(path) in capsys.readouterr().err
+
+
+def test_missing_sizes_file_is_refused(tmp_path, capsys):
+    path = tmp_path / "nothing.json"
+    assert build.main(["layouts", str(tmp_path / "out"), "--sizes", str(path)]) == 1
+    assert f"{path}: cannot read the sizes" in capsys.readouterr().err
