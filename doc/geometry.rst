@@ -47,6 +47,18 @@ primitive      key              content
 
 A sidecar that is missing, is not JSON, is empty, lists no subcells, names another writer or cell, or holds a malformed entry fails the cell. A subcell in the GDS that the sidecar lacks, and an entry that the GDS lacks, are findings as well.
 
+Planted faults
+--------------
+
+The sign-off's faults check plants two bugs in a copy of the project, rebuilds it with ``make netlists layouts`` and runs ``make check-geometry``, which must fail and print the finding named below. Neither bug changes the netlist or the ring's net, so LVS cannot see it.
+
+===================  ===========================================================================  ===========================
+fault                patch (tests/faults/)                                                        finding
+===================  ===========================================================================  ===========================
+centroid_swap        the first two units after the dummies of every mirror row change places      ``are not mirror images``
+guard_ring_open      the east side of every ring stops one track short of the north side         ``is not one closed loop``
+===================  ===========================================================================  ===========================
+
 Command line
 ------------
 
