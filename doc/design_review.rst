@@ -33,7 +33,7 @@ A finding is high where a row of the specification or the geometry check would f
      - An even 2-D array has no centre slot for a single-unit device, so a correct trim array fails the geometry check on every landing.
      - high
      - bin\_ is a 1-D row or an odd by odd array with bit 0 in the centre, and ccm\_ refuses ratios in which more than one device has an odd unit count.
-     - The refused ratios by tests/test_mirror.py (test_two_odd_devices_refused). The 5-bit array through the geometry check: none yet, step 3 (binary-weighted array), after the check arrives in step 2.
+     - The refused ratios by tests/test_mirror.py (test_two_odd_devices_refused). The geometry check holds ccm\_ rows to a centre within one grid step and to mirror symmetry (tests/test_geometry.py, test_centroid_one_grid_step_off_fails and test_swapped_pair_fails), but the 5-bit bin\_ array through it: none yet, step 3 (binary-weighted array).
    * - R5
      - The geometry check examined only the subcells that its sidecar named, so a missing, empty or stale sidecar passed with nothing checked.
      - high
