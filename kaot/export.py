@@ -1,6 +1,4 @@
 import math
-import os
-import tempfile
 from pathlib import Path
 
 import gdstk
@@ -8,6 +6,7 @@ import laygo2.util.transform as tf
 import numpy as np
 from laygo2.object.physical import Instance, Pin, Rect, Text, VirtualInstance
 
+from kaot.files import replace_atomically
 from kaot.primitives.base import check_name
 from kaot.tech.layers import gds
 
@@ -166,18 +165,7 @@ class Writer:
         return self._register(cell)
 
     def write(self, path):
-        # written beside the target and renamed, so a failed write leaves no partial GDS
-        path = Path(path)
-        path.parent.mkdir(parents=True, exist_ok=True)
-        handle, partial = tempfile.mkstemp(prefix=f".{path.name}.", suffix=".part", dir=path.parent)
-        os.close(handle)
-        try:
-            self.library.write_gds(partial)
-            os.replace(partial, path)
-        except BaseException:
-            Path(partial).unlink(missing_ok=True)
-            raise
-        return path
+        return replace_atomically(path, self.library.write_gds)
 
 
 def export(design, path):

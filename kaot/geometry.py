@@ -1,15 +1,14 @@
 import argparse
 import json
 import math
-import os
 import sys
-import tempfile
 import time
 from fractions import Fraction
 from pathlib import Path
 
 import klayout.db as kdb
 
+from kaot.files import replace_atomically
 from kaot.tech.layers import DRAWING
 from kaot.tech.rules import GRID
 
@@ -87,16 +86,7 @@ def write_sidecar(gds, cellname, entries):
     text = "\n".join(["{", f' "written_by": {json.dumps(WRITER)},', f' "cell": {json.dumps(cellname)},',
                       ' "subcells": {', ",\n".join(rows), " }", "}", ""])
 
-    # renamed into place, so a reader never sees half a file
-    handle, partial = tempfile.mkstemp(prefix=f".{path.name}.", suffix=".part", dir=path.parent)
-    try:
-        with os.fdopen(handle, "w") as stream:
-            stream.write(text)
-        os.replace(partial, path)
-    except BaseException:
-        Path(partial).unlink(missing_ok=True)
-        raise
-    return path
+    return replace_atomically(path, lambda partial: Path(partial).write_text(text))
 
 
 # sidecar, read by the check
