@@ -20,7 +20,7 @@ A finger side that reaches no label or two different labels is a finding, and so
 Guard rings
 -----------
 
-In a ``ring_`` subcell, tap (65/44), li1 and met1 must each merge into exactly one polygon with exactly one hole. Every cell that places the ring must have devices, and all of them (poly over diffusion, flattened, the ring left out) must lie inside the hole of each of the three layers.
+In a ``ring_`` subcell, tap (65/44), li1 and met1 must each merge into exactly one polygon with exactly one hole. The tap must lie wholly under the implant of the ring's kind in the sidecar (psdm for psub, nsdm for nwell), and wholly inside nwell for an nwell ring or wholly outside it for a psub ring. Every cell that places the ring must have devices, and all of them (poly over diffusion, flattened, the ring left out) must lie inside the hole of each of the three layers.
 
 Sidecar
 -------

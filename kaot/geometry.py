@@ -356,6 +356,18 @@ def check_ring(layout, top, cell, entry):
             continue
         holes[name] = kdb.Region(kdb.Polygon(list(polygons[0].each_point_hole(0))))
 
+    # the tap's implant and well must be those of the kind that the sidecar gives
+    if entry is not None:
+        tap = _region(layout, cell, "tap").merged()
+        implant, well = ("psdm", False) if entry["kind"] == "psub" else ("nsdm", True)
+        if not (tap - _region(layout, cell, implant)).is_empty():
+            findings.append(f"{entry['kind']} ring: its tap is not all under {implant}")
+        nwell = _region(layout, cell, "nwell")
+        if well and not (tap - nwell).is_empty():
+            findings.append("nwell ring: its tap is not all inside nwell")
+        if not well and not (tap & nwell).is_empty():
+            findings.append("psub ring: its tap lies in nwell")
+
     scope = set(top.called_cells()) | {top.cell_index()}
     for parent_index in sorted(cell.each_parent_cell()):
         if parent_index not in scope:

@@ -104,13 +104,16 @@ def mirror_cell(columns=COLUMNS, shifts=None, omit_labels=(), opens=(), shorts=N
     return cell
 
 
-def ring_cell(width, height, gaps=(), name=RING):
+def ring_cell(width, height, gaps=(), name=RING, layers=("psdm",)):
     """tap, li1 and met1 loops around an inner box of width by height nm, each as four sides
 
-    Every layer in gaps has its east side cut by a slot one grid step wide.
+    Every layer in gaps has its east side cut by a slot one grid step wide, and each of
+    layers (an implant or nwell) is drawn as one box over the whole ring.
     """
     cell = gdstk.Cell(name)
     outer_w, outer_h = width + 2 * RING_BAND, height + 2 * RING_BAND
+    for layer in layers:
+        _box(cell, -RING_BAND, -RING_BAND, outer_w + RING_BAND, outer_h + RING_BAND, layer)
     for layer, inset, band in (("tap", 0, RING_BAND), ("li1", 50, 200), ("met1", 50, 200)):
         x0, y0, x1, y1 = inset, inset, outer_w - inset, outer_h - inset
         _box(cell, x0, y0, x1, y0 + band, layer)
@@ -125,7 +128,8 @@ def ring_cell(width, height, gaps=(), name=RING):
     return cell
 
 
-def draw_case(folder, columns=COLUMNS, intent=None, ring_gaps=(), outside=False, extra=(), sidecar=True, **mirror):
+def draw_case(folder, columns=COLUMNS, intent=None, ring_gaps=(), outside=False, extra=(), sidecar=True,
+              ring_kind="psub", ring_layers=("psdm",), **mirror):
     """CELL.gds with the mirror in a ring, and its sidecar unless sidecar is false; returns the GDS path
 
     intent replaces the finger pattern that the sidecar gives, outside adds a device beyond
@@ -137,7 +141,7 @@ def draw_case(folder, columns=COLUMNS, intent=None, ring_gaps=(), outside=False,
     (x0, y0), (x1, y1) = array.bounding_box()
     width = round((x1 - x0) * 1000) + 2 * RING_CLEARANCE
     height = round((y1 - y0) * 1000) + 2 * RING_CLEARANCE
-    ring = ring_cell(width, height, gaps=ring_gaps)
+    ring = ring_cell(width, height, gaps=ring_gaps, layers=ring_layers)
     offset = RING_BAND + RING_CLEARANCE
     top.add(gdstk.Reference(ring, (0, 0)))
     top.add(gdstk.Reference(array, (offset / 1000 - x0, offset / 1000 - y0)))
@@ -158,7 +162,7 @@ def draw_case(folder, columns=COLUMNS, intent=None, ring_gaps=(), outside=False,
     if sidecar:
         entries = {
             MIRROR: {"primitive": "ccm", "source": "S", "rows": [intent or pattern_of(columns)]},
-            RING: {"primitive": "ring", "kind": "psub"},
+            RING: {"primitive": "ring", "kind": ring_kind},
         }
         entries.update({name: {"primitive": name.split("_")[0]} for name in extra})
         write_sidecar(path, CELL, entries)

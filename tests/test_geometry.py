@@ -45,10 +45,11 @@ def test_clean_array_and_ring_pass(tmp_path):
     assert checked == [MIRROR, RING]
 
 
-def test_built_sink_passes(sink_build):
-    lines, checked = check_cell(sink_build, SINK)
+@pytest.mark.parametrize("cell, device", [(SINK, "n"), ("kaot_cp_source", "p")])
+def test_built_cells_pass(sink_build, cell, device):
+    lines, checked = check_cell(sink_build, cell)
     assert lines == []
-    assert [name[:5] for name in checked] == ["ccm_n", "ring_"]
+    assert [name[:5] for name in checked] == [f"ccm_{device}", "ring_"]
 
 
 def test_built_sidecar(sink_build):
@@ -194,6 +195,23 @@ def test_label_off_its_metal_fails(tmp_path):
 def test_ring_gap_of_one_grid_step_fails(tmp_path, layer):
     draw_case(tmp_path, ring_gaps=(layer,))
     assert findings(tmp_path) == [f"{RING}: {layer} is not one closed loop: 1 polygon with 0 holes"]
+
+
+@pytest.mark.parametrize("kind, layers", [("nwell", ("nsdm", "nwell"))])
+def test_ring_of_either_kind_passes(tmp_path, kind, layers):
+    draw_case(tmp_path, ring_kind=kind, ring_layers=layers)
+    assert findings(tmp_path) == []
+
+
+@pytest.mark.parametrize("kind, layers, text", [
+    ("psub", ("nsdm",), "psub ring: its tap is not all under psdm"),
+    ("psub", ("psdm", "nwell"), "psub ring: its tap lies in nwell"),
+    ("nwell", ("psdm", "nwell"), "nwell ring: its tap is not all under nsdm"),
+    ("nwell", ("nsdm",), "nwell ring: its tap is not all inside nwell"),
+], ids=["psub_under_nsdm", "psub_in_nwell", "nwell_under_psdm", "nwell_without_well"])
+def test_ring_of_the_wrong_kind_fails(tmp_path, kind, layers, text):
+    draw_case(tmp_path, ring_kind=kind, ring_layers=layers)
+    assert findings(tmp_path) == [f"{RING}: {text}"]
 
 
 def test_device_outside_ring_fails(tmp_path):
