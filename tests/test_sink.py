@@ -141,5 +141,13 @@ def test_pfet_sink_refused():
 
 
 def test_empty_sizes_are_not_the_committed_ones():
-    with pytest.raises(KeyError):
+    with pytest.raises(RuleError, match=r"^sizes: "):
         Sink({})
+
+
+@pytest.mark.parametrize("part, key", [("mirror", "dummies"), ("cascode", "fingers"), (None, "device")])
+def test_sizes_missing_a_key_are_refused(part, key):
+    sizes = copy.deepcopy(load_sizes()["sink"])
+    del (sizes[part] if part else sizes)[key]
+    with pytest.raises(RuleError, match=rf"^sizes: kaot_cp_sink needs {part or key}"):
+        Sink(sizes)

@@ -196,5 +196,5 @@ def test_nfet_source_refused():
 
 
 def test_empty_sizes_are_not_the_committed_ones():
-    with pytest.raises(KeyError):
+    with pytest.raises(RuleError, match=r"^sizes: "):
         Source({})

@@ -18,6 +18,9 @@ CLEARANCE = 1
 ROW_GAP = 1
 CASCODE_GAP = 2
 
+MIRROR_KEYS = ("w", "l", "unit_fingers", "units", "dummies")
+CASCODE_KEYS = ("w", "l", "fingers")
+
 # tracks beside the devices for the vertical wires, which run on met3 at two tracks a pitch
 SIDE = 4
 
@@ -44,6 +47,11 @@ class CascodedMirror:
 
     def __init__(self, sizes=None):
         sizes = load_sizes()[self.sizes_key] if sizes is None else sizes
+        missing = [key for key, parts in (("device", None), ("mirror", MIRROR_KEYS), ("cascode", CASCODE_KEYS))
+                   if key not in sizes or (parts and not all(part in sizes[key] for part in parts))]
+        if missing:
+            raise RuleError(f"sizes: {self.name} needs {', '.join(missing)} with "
+                            f"mirror {', '.join(MIRROR_KEYS)} and cascode {', '.join(CASCODE_KEYS)}")
         device = sizes["device"]
         if device != self.device:
             raise RuleError(f"device: {device!r} cannot form {self.name}, which is drawn in {self.device} "
