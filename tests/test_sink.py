@@ -7,6 +7,7 @@ import pytest
 
 from kaot.chargepump.sink import NAME, PORTS, Sink, load_sizes
 from kaot.export import export
+from kaot.geometry import check_cell, intents, write_sidecar
 from kaot.primitives.row import max_width
 from kaot.tech.layers import DRAWING, LABEL
 from kaot.tech.rules import RuleError
@@ -87,7 +88,10 @@ def test_schematic_ports_and_devices():
 def test_size_grid_builds(case, tmp_path):
     sizes = SIZE_GRID[case]
     sink = Sink(sizes)
-    path = export(sink.layout(), tmp_path / f"{NAME}.gds")
+    design = sink.layout()
+    path = export(design, tmp_path / f"{NAME}.gds")
+    write_sidecar(path, NAME, intents(sink, design))
+    assert check_cell(tmp_path, NAME)[0] == []
     layout = kdb.Layout()
     layout.read(str(path))
     assert [cell.name for cell in layout.top_cells()] == [NAME]

@@ -7,6 +7,7 @@ import pytest
 
 from kaot.chargepump.source import NAME, PORTS, Source, load_sizes
 from kaot.export import export
+from kaot.geometry import check_cell, intents, write_sidecar
 from kaot.primitives.row import max_width
 from kaot.tech import rules
 from kaot.tech.layers import DRAWING, LABEL
@@ -124,7 +125,11 @@ def expected_devices(sizes):
 def test_size_grid_builds(case, tmp_path):
     sizes = SIZE_GRID[case]
     source = Source(sizes)
-    layout = read(export(source.layout(), tmp_path / f"{NAME}.gds"))
+    design = source.layout()
+    gds = export(design, tmp_path / f"{NAME}.gds")
+    write_sidecar(gds, NAME, intents(source, design))
+    assert check_cell(tmp_path, NAME)[0] == []
+    layout = read(gds)
     assert [cell.name for cell in layout.top_cells()] == [NAME]
     assert set(labels_of(layout, layout.cell(NAME))) == set(PORTS)
     assert_one_nwell_over_pfets(layout)
