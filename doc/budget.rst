@@ -1,19 +1,19 @@
 CI budget
 =========
 
-CI must finish within 60 minutes on a 2-core machine, and ``make test`` runs the sign-off exactly once. The stages below were timed by ``.ci/run`` on a clean clone of commit 857e934, with an empty HOME, on the 8-core development machine. Each stage prints its own line, ``stage NAME: N s``, so every CI log carries the current figures.
+CI must finish within 60 minutes on a 2-core machine, and ``make test`` runs the sign-off exactly once. The stages below were timed by ``.ci/run`` on a clean clone of commit 7be7e35, with an empty HOME, on the 8-core development machine. Each stage prints its own line, ``stage NAME: N s``, so every CI log carries the current figures.
 
 ==============  =======  ========================================================================
 stage           seconds  content
 ==============  =======  ========================================================================
 install         0        Debian packages already present, tool check
 venv            43       .venv created and the pinned PyPI packages installed
-netlists        2        build/netlist for every cell
+netlists        4        build/netlist for every cell
 layouts         5        build/gds and the geometry sidecars for kaot_cp_sink and kaot_cp_source
 check-geometry  2        the geometry check of both cells, most of it in importing kaot.build
-pytest          70       319 passed, 46 of them the sink's and the source's size grids
-signoff         27       drawn checks of both cells and the two planted faults, no bench yet
-total           149
+pytest          73       328 passed, 46 of them the sink's and the source's size grids, each built, exported and geometry-checked
+signoff         26       drawn checks of both cells and the two planted faults, no bench yet
+total           153
 ==============  =======  ========================================================================
 
 Sign-off runs
@@ -27,7 +27,7 @@ item                                                          runs in one sign-o
 DRC of kaot_cp_sink and kaot_cp_source (KLayout and Magic)    1                     8
 LVS of both cells                                             1                     2
 extraction of both cells                                      1                     1
-faults centroid_swap and guard_ring_open                      1                     18
+faults centroid_swap and guard_ring_open                      1                     16
 ============================================================  ====================  ===========================
 
 DRC time grows with the drawing, so the sizes that the sizing code picks set it. A scratch ``signoff run --only drc,lvs`` of a sink whose mirror row held 8 units of 12 fingers a device, 216 fingers of 14.425 um by 20.2 um with the dummies, took 32 minutes of DRC on one thread on commit 6eaf9d1. The code of commit 857e934 draws that row 4.47 mm long.
