@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan of KAOT architecture carries a fix for each of the findings R1 to R20 of Design review. R1 to R10 came from the first reading of the plan, R11 to R14 from the second, R15 to R19 from the third, and R20 was found later. The table gives each finding's failing case, its severity, the fix and the test or run that covers it today. The tests today are tests/test_mos.py, test_mirror.py, test_sink.py, test_source.py, test_ring.py, test_route.py, test_names.py, test_export.py and test_geometry.py, and the CI run (``.ci/run``, which calls ``make test`` and with it the geometry check and the sign-off of kaot_cp_sink and kaot_cp_source). Where nothing covers a finding yet, the entry names the step of KAOT architecture, Order of work that brings its test.
+The plan of KAOT architecture carries a fix for each of the findings R1 to R20 of Design review. R1 to R10 came from the first reading of the plan, R11 to R14 from the second, R15 to R19 from the third, and R20 was found later. The table gives each finding's failing case, its severity, the fix and the test or run that covers it today. The tests today are tests/test_mos.py, test_mirror.py, test_cascode.py (kaot_cp_sink and kaot_cp_source), test_ring.py, test_route.py, test_names.py, test_export.py, test_geometry.py, test_build.py and test_faults.py, and the CI run (``.ci/run``, which calls ``make test`` and with it the geometry check and the sign-off of kaot_cp_sink and kaot_cp_source). Where nothing covers a finding yet, the entry names the step of KAOT architecture, Order of work that brings its test.
 
 A finding is high where a row of the specification or the geometry check would fail whatever the design or pass a faulty one, medium where the verdicts hold but CI time, a budget term or a figure would be wrong, and low where only the planning is affected.
 
@@ -63,7 +63,7 @@ A finding is high where a row of the specification or the geometry check would f
      - The steps of the order of work held days of work, the first of them six separately testable pieces.
      - low
      - Ten steps of about three hours, the first cell being kaot_cp_sink with a parametric layout.
-     - Step 1 by its own checks, the pytest files and the CI run. The sink's parametric layout by tests/test_sink.py (test_size_grid_builds, 21 size sets built and exported). Regenerating the sink from the sizing output: none yet, step 4.
+     - Step 1 by its own checks, the pytest files and the CI run. The parametric layouts of the sink and the source by tests/test_cascode.py (test_size_grid_builds, 21 and 25 size sets built, exported and geometry-checked). Regenerating the sink from the sizing output: none yet, step 4.
    * - R11
      - With a 50 pF loop filter on VCTRL the 12 mV comparator offset stands for 1.04 uA (5.2% of ICP), while a calib bench without a loop filter passes.
      - high

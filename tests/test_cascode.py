@@ -1,0 +1,261 @@
+import copy
+import json
+import re
+from pathlib import Path
+
+import klayout.db as kdb
+import pytest
+
+from kaot.chargepump.cascode import load_sizes
+from kaot.chargepump.sink import Sink
+from kaot.chargepump.source import Source
+from kaot.export import export
+from kaot.geometry import check_cell, intents, write_sidecar
+from kaot.primitives.row import latchup_rule, max_width
+from kaot.tech import rules
+from kaot.tech.layers import DRAWING, LABEL
+from kaot.tech.rules import RuleError
+from tests.test_mos import parse_devices
+
+CELLS = [Sink, Source]
+CASES = Path(__file__).parent / "cases"
+GRIDS = {cell: json.loads((CASES / f"{cell.sizes_key}_size_grid.json").read_text()) for cell in CELLS}
+OTHER_DEVICE = {"nfet_g5v0d10v5": "pfet_g5v0d10v5", "pfet_g5v0d10v5": "nfet_g5v0d10v5"}
+
+
+def read(path):
+    layout = kdb.Layout()
+    layout.read(str(path))
+    return layout
+
+
+def layers_of(layout, cell):
+    return {(layout.get_info(i).layer, layout.get_info(i).datatype)
+            for i in layout.layer_indexes() if not cell.shapes(i).is_empty()}
+
+
+def labels_of(layout, cell):
+    found = {}
+    for i in layout.layer_indexes():
+        for shape in cell.shapes(i).each():
+            if shape.is_text():
+                info = layout.get_info(i)
+                found[shape.text_string] = (info.layer, info.datatype)
+    return found
+
+
+def flat(layout, cell, layer):
+    """the merged shapes of one drawing layer in the cell and everything below it"""
+    index = layout.find_layer(*DRAWING[layer])
+    if index is None:
+        return kdb.Region()
+    return kdb.Region(cell.begin_shapes_rec(index)).merged()
+
+
+def assert_wells(layout, cell_class):
+    """an nwell-ring cell has one nwell around every p diffusion and n-tap, a psub-ring cell none"""
+    top = layout.cell(cell_class.name)
+    nwell = flat(layout, top, "nwell")
+    if cell_class.ring_kind == "psub":
+        assert nwell.is_empty()
+        return
+    assert nwell.count() == 1
+    pdiff = flat(layout, top, "diff") & flat(layout, top, "psdm")
+    ntap = flat(layout, top, "tap") & flat(layout, top, "nsdm")
+    assert not pdiff.is_empty() and not ntap.is_empty()
+    assert (flat(layout, top, "diff") - pdiff).is_empty()
+    assert (flat(layout, top, "tap") - ntap).is_empty()
+    for inside, rule in ((pdiff, rules.NWELL_ENCLOSE_MV_PDIFF), (ntap, rules.NWELL_ENCLOSE_MV_NTAP)):
+        assert (inside.sized(rule.nm) - nwell).is_empty(), rule.name
+
+
+@pytest.fixture(scope="module", params=CELLS, ids=[cell.sizes_key for cell in CELLS])
+def built(request, tmp_path_factory):
+    cell = request.param()
+    path = tmp_path_factory.mktemp("gds") / f"{cell.name}.gds"
+    export(cell.layout(), path)
+    return cell, read(path)
+
+
+def test_hierarchy(built):
+    cell, layout = built
+    assert [top.name for top in layout.top_cells()] == [cell.name]
+    parts = {cell.mirror.cellname, cell.cascode.cellname, cell.ring.cellname}
+    assert {name[:4] for name in parts} == {"ccm_", "mos_", "ring"}
+    assert cell.ring.cellname.startswith(f"ring_{cell.ring_kind}_")
+    children = {layout.cell(inst.cell_index).name for inst in layout.cell(cell.name).each_inst()}
+    assert parts <= children
+
+
+def test_port_labels(built):
+    cell, layout = built
+    reference, bias, out, supply = cell.ports
+    top = labels_of(layout, layout.cell(cell.name))
+    assert set(top) == set(cell.ports)
+    assert top[supply] == LABEL["met1"]
+    for port in (reference, bias, out):
+        assert top[port] == LABEL["met2"]
+    assert set(labels_of(layout, layout.cell(cell.mirror.cellname))) == {"XA", "XB", "G", "S", "B"}
+    assert set(labels_of(layout, layout.cell(cell.cascode.cellname))) == {"D", "G", "S", "B"}
+    assert set(labels_of(layout, layout.cell(cell.ring.cellname))) == {"B"}
+
+
+def test_wells(built):
+    assert_wells(built[1], type(built[0]))
+
+
+@pytest.mark.parametrize("cell_class", CELLS, ids=[cell.sizes_key for cell in CELLS])
+def test_schematic_ports_and_devices(cell_class):
+    cell = cell_class()
+    reference, bias, out, supply = cell.ports
+    spice = cell.spice()
+    assert f".subckt {cell.name} {' '.join(cell.ports)}" in spice
+    lines = [line.split() for line in spice.splitlines() if line.startswith("X")]
+    instances = {fields[0]: fields[1:] for fields in lines if fields[-1].startswith(("ccm_", "mos_"))}
+    assert instances == {
+        "XMIRROR": ["XA", "XB", reference, supply, supply, cell.mirror.cellname],
+        "XCASA": [reference, bias, "XA", supply, cell.cascode.cellname],
+        "XCASB": [out, bias, "XB", supply, cell.cascode.cellname],
+    }
+    assert {device for device, *_ in parse_devices(spice)} == {cell.device}
+
+
+def expected_devices(device, sizes):
+    mirror, cascode = sizes["mirror"], sizes["cascode"]
+    unit = mirror["units"] * mirror["unit_fingers"]
+    mirror_w, mirror_l = mirror["w"] / 1000, mirror["l"] / 1000
+    return [
+        (device, mirror_w, mirror_l, unit),
+        (device, mirror_w, mirror_l, unit),
+        (device, mirror_w, mirror_l, 2 * mirror["dummies"] * mirror["unit_fingers"]),
+        (device, cascode["w"] / 1000, cascode["l"] / 1000, cascode["fingers"]),
+    ]
+
+
+@pytest.mark.parametrize("cell_class, case", [(cell, case) for cell in CELLS for case in sorted(GRIDS[cell])],
+                         ids=[f"{cell.sizes_key}-{case}" for cell in CELLS for case in sorted(GRIDS[cell])])
+def test_size_grid_builds(cell_class, case, tmp_path):
+    sizes = GRIDS[cell_class][case]
+    cell = cell_class(sizes)
+    design = cell.layout()
+    gds = export(design, tmp_path / f"{cell.name}.gds")
+    write_sidecar(gds, cell.name, intents(cell, design))
+    assert check_cell(tmp_path, cell.name)[0] == []
+    layout = read(gds)
+    assert [top.name for top in layout.top_cells()] == [cell.name]
+    assert set(labels_of(layout, layout.cell(cell.name))) == set(cell.ports)
+    assert_wells(layout, cell_class)
+    assert parse_devices(cell.spice()) == expected_devices(cell.device, sizes)
+
+
+def committed(cell_class):
+    return copy.deepcopy(load_sizes()[cell_class.sizes_key])
+
+
+@pytest.mark.parametrize("cell_class", CELLS, ids=[cell.sizes_key for cell in CELLS])
+def test_short_cascode_refused_before_export(cell_class):
+    sizes = committed(cell_class)
+    sizes["cascode"]["l"] = 495
+    with pytest.raises(RuleError, match=r"^l: .*poly\.13"):
+        cell_class(sizes)
+    sizes["cascode"]["l"] = 500
+    cell_class(sizes)
+
+
+@pytest.mark.parametrize("cell_class", CELLS, ids=[cell.sizes_key for cell in CELLS])
+def test_odd_mirror_units_refused(cell_class):
+    sizes = committed(cell_class)
+    sizes["mirror"]["units"] = 3
+    with pytest.raises(RuleError, match=r"^ratio: "):
+        cell_class(sizes)
+
+
+@pytest.mark.parametrize("cell_class", CELLS, ids=[cell.sizes_key for cell in CELLS])
+def test_other_device_refused(cell_class):
+    sizes = committed(cell_class)
+    sizes["device"] = OTHER_DEVICE[cell_class.device]
+    with pytest.raises(RuleError, match=r"^device: "):
+        cell_class(sizes)
+
+
+@pytest.mark.parametrize("cell_class", CELLS, ids=[cell.sizes_key for cell in CELLS])
+def test_empty_sizes_are_not_the_committed_ones(cell_class):
+    with pytest.raises(RuleError, match=r"^sizes: "):
+        cell_class({})
+
+
+@pytest.mark.parametrize("cell_class", CELLS, ids=[cell.sizes_key for cell in CELLS])
+@pytest.mark.parametrize("part, key", [("mirror", "dummies"), ("cascode", "fingers"), (None, "device")])
+def test_sizes_missing_a_key_are_refused(cell_class, part, key):
+    sizes = committed(cell_class)
+    del (sizes[part] if part else sizes)[key]
+    with pytest.raises(RuleError, match=rf"^sizes: {cell_class.name} needs {part or key}"):
+        cell_class(sizes)
+
+
+# layers each device kind must and must not draw, in its rows and in its ring
+ROW_LAYERS = {
+    "nfet_g5v0d10v5": (("nsdm", "psdm", "hvntm"), ("nwell",)),
+    "pfet_g5v0d10v5": (("psdm", "nsdm", "nwell"), ("hvntm",)),
+}
+RING_LAYERS = {"psub": (("psdm",), ("nsdm", "nwell")), "nwell": (("nsdm", "nwell", "hvi"), ("psdm",))}
+
+
+def test_device_layers(built):
+    cell, layout = built
+    drawn, absent = ROW_LAYERS[cell.device]
+    for name in (cell.mirror.cellname, cell.cascode.cellname):
+        layers = layers_of(layout, layout.cell(name))
+        for layer in ("diff", "tap", "poly", "hvi", "licon1", "npc", "li1", "mcon", "met1") + drawn:
+            assert DRAWING[layer] in layers, (name, layer)
+        for layer in absent:
+            assert DRAWING[layer] not in layers, (name, layer)
+    drawn, absent = RING_LAYERS[cell.ring_kind]
+    ring = layers_of(layout, layout.cell(cell.ring.cellname))
+    for layer in ("tap", "licon1", "li1", "mcon", "met1") + drawn:
+        assert DRAWING[layer] in ring, layer
+    for layer in absent:
+        assert DRAWING[layer] not in ring, layer
+
+
+@pytest.mark.parametrize("cell_class", CELLS, ids=[cell.sizes_key for cell in CELLS])
+def test_size_grid_spans_the_legal_range(cell_class):
+    grid = GRIDS[cell_class]
+    mirrors = [case["mirror"] for case in grid.values()]
+    cascodes = [case["cascode"] for case in grid.values()]
+    assert len(grid) >= 20
+    assert {case["device"] for case in grid.values()} == {cell_class.device}
+    for part in (mirrors, cascodes):
+        assert min(size["w"] for size in part) == rules.MODEL_W_MIN.nm
+        assert max(size["w"] for size in part) == max_width(cell_class.device)
+        assert min(size["l"] for size in part) == rules.GATE_LENGTH_MV.nm
+        assert max(size["l"] for size in part) == rules.MODEL_L_MAX.nm
+        assert any(size["l"] % (2 * rules.GRID.nm) for size in part)
+    assert {size["fingers"] for size in cascodes} >= {1, 20}
+    assert {size["units"] for size in mirrors} >= {2, 8}
+    assert {size["dummies"] for size in mirrors} >= {1, 2, 3}
+
+    pairs = [(case["mirror"], case["cascode"]) for case in grid.values()]
+    for key in ("w", "l"):
+        assert any(mirror[key] > cascode[key] for mirror, cascode in pairs), key
+        assert any(mirror[key] < cascode[key] for mirror, cascode in pairs), key
+
+
+def test_source_grid_draws_lengths_that_sizing_avoids():
+    # the kit's pfet model shows impact ionisation from about 1.5 um to 3 um, which sizing avoids
+    # but the generator must still draw
+    grid = GRIDS[Source].values()
+    assert any(1500 <= case[part]["l"] <= 3000 for case in grid for part in ("mirror", "cascode"))
+
+
+@pytest.mark.parametrize("cell_class", CELLS, ids=[cell.sizes_key for cell in CELLS])
+@pytest.mark.parametrize("part", ["mirror", "cascode"])
+def test_finger_width_past_latchup_bound_refused(cell_class, part):
+    bound = max_width(cell_class.device)
+    rule = latchup_rule(cell_class.device)
+    sizes = committed(cell_class)
+    sizes[part]["w"] = bound + rules.GRID.nm
+    with pytest.raises(RuleError, match=rf"^w: .*{re.escape(rule.name)}"):
+        cell_class(sizes)
+    sizes[part]["w"] = bound
+    cell_class(sizes).layout()
