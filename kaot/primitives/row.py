@@ -31,7 +31,12 @@ BODY = "B"
 
 @dataclass
 class Row:
-    """a finger row: columns[i] is the net of source/drain column i, gates[j] the net of finger j"""
+    """a finger row: columns[i] is the net of source/drain column i, gates[j] the net of finger j
+
+    A gate of None leaves its slot without poly and cuts the diffusion there, so that the
+    columns on either side sit on separate diffusion. Every net in order gets its bar track
+    even in a row that does not use it, so rows of one array share their bar tracks.
+    """
 
     device: str
     w: int
@@ -128,12 +133,20 @@ def draw(row):
         raise rules.RuleError(f"columns: {len(row.columns)} columns given for {nf} fingers")
     if BODY in row.columns or BODY in row.gates or BODY in row.up:
         raise rules.RuleError(f"columns, gates: net {BODY} is the body tap's own")
-    check_device(row.device, row.w, row.l, nf)
+    if None in row.columns:
+        raise rules.RuleError("columns: every column needs a net")
+    cuts = [j for j, net in enumerate(row.gates) if net is None]
+    if cuts and (cuts[0] == 0 or cuts[-1] == nf - 1 or any(b - a == 1 for a, b in zip(cuts, cuts[1:]))):
+        raise rules.RuleError(f"gates: a diffusion cut (None) at finger slots {cuts} must have a gate on either side")
+    check_device(row.device, row.w, row.l, nf - len(cuts))
+    if cuts:
+        # a cut leaves the gate's slot empty, so the gap between the two diffusions is l wide
+        require(row.l >= rules.DIFF_SPACE_MV.nm, "l", rules.DIFF_SPACE_MV, f"a diffusion cut {row.l} nm wide")
     is_n = row.device.startswith("nfet")
     pitch = finger_pitch(row.l)
     edge = EDGE_N if is_n else EDGE_P
 
-    nets = list(dict.fromkeys(list(row.order) + list(row.columns) + list(row.gates)))
+    nets = list(dict.fromkeys(list(row.order) + list(row.columns) + [net for net in row.gates if net]))
     up_nets = [net for net in nets if net in row.up]
     down_nets = [BODY] + [net for net in nets if net not in row.up]
 
@@ -163,7 +176,11 @@ def draw(row):
     width = -(-(diff_x1 + edge) // TRACK) * TRACK
 
     elements = {}
-    _rect(elements, "diff", diff_x0, y_d0, diff_x1, y_d1, "diff")
+    islands = [0] + [j + 1 for j in cuts] + [nf + 1]
+    for k, (first, end) in enumerate(zip(islands, islands[1:])):
+        x0 = snap(column_x[first] - (pitch - row.l) / 2, up=False)
+        x1 = snap(column_x[end - 1] + (pitch - row.l) / 2)
+        _rect(elements, "diff" if k == 0 else f"diff{k}", x0, y_d0, x1, y_d1, "diff")
     implant = rules.IMPLANT_ENCLOSE_DIFF.nm
     _rect(elements, "sdm", diff_x0 - implant, y_d0 - implant, diff_x1 + implant, y_d1 + implant,
           "nsdm" if is_n else "psdm")
@@ -181,9 +198,13 @@ def draw(row):
     pc = rules.LICON_SIZE.nm // 2
     bar = pc + rules.LICON_POLY_ENCLOSE.nm
     for j, (x, left) in enumerate(zip(gate_x, gate_x0)):
+        if row.gates[j] is None:
+            continue
         _rect(elements, f"gate{j}", left, y_d0 - rules.POLY_EXTEND_GATE.nm, left + row.l, y_pc + bar, "poly")
         _rect(elements, f"pc{j}", x - pc, y_pc - pc, x + pc, y_pc + pc, "licon1")
     for k, (net, first, last) in enumerate(runs(row.gates)):
+        if net is None:
+            continue
         _rect(elements, f"polybar{k}", gate_x0[first], y_pc - bar, gate_x0[last] + row.l, y_pc + bar, "poly")
         reach = pc + rules.LI_LICON_ENCLOSE_END.nm
         _rect(elements, f"gateli{k}", gate_x[first] - reach, y_pc - pc, gate_x[last] + reach, y_pc + pc, "li1", net)
@@ -208,6 +229,8 @@ def draw(row):
 
     # gate columns up or down to their bars
     for j, (x, net) in enumerate(zip(gate_x, row.gates)):
+        if net is None:
+            continue
         _rect(elements, f"gmcon{j}", x - pc, y_pc - pc, x + pc, y_pc + pc, "mcon")
         _column(elements, f"g{j}", x, y_pc - cover, y_pc + cover, bar_y[net], net)
 
@@ -240,6 +263,8 @@ def draw(row):
         else:
             xs = [x for x, n in zip(column_x, row.columns) if n == net]
             xs += [x for x, n in zip(gate_x, row.gates) if n == net]
+        if not xs:
+            continue
         y = bar_y[net]
         # a gate between columns an odd number of tracks apart sits off the routing tracks, so its
         # bar is drawn on to the next track to give routes from outside a place to land
