@@ -13,6 +13,7 @@ from kaot.tech.layers import DRAWING
 from kaot.tech.rules import GRID
 
 PREFIXES = ("ccm_", "bin_", "xcp_", "ring_")
+PRIMITIVES = tuple(prefix[:-1] for prefix in PREFIXES)
 WRITER = "kaot.build"
 SUFFIX = ".geometry.json"
 RING_KINDS = ("psub", "nwell")
@@ -91,23 +92,51 @@ def write_sidecar(gds, cellname, entries):
 
 # sidecar, read by the check
 
+def _is_net(value):
+    return isinstance(value, str) and bool(value)
+
+
+def _rows_problem(rows, allowed, what):
+    if not isinstance(rows, list) or not rows or not all(isinstance(row, list) and row for row in rows):
+        return "rows is not a list of finger lists"
+    for row in rows:
+        if not all(net is None or allowed(net) for net in row):
+            return f"a row holds {row!r}, not {what} and nulls"
+    return None
+
+
 def _entry_problem(name, entry):
     if not isinstance(entry, dict):
         return "entry is not an object"
     primitive = entry.get("primitive")
     if not isinstance(primitive, str) or not name.startswith(f"{primitive}_"):
         return f"primitive {primitive!r} does not match the name"
-    if primitive == "ring" and entry.get("kind") not in RING_KINDS:
-        return f"kind {entry.get('kind')!r} is not one of {', '.join(RING_KINDS)}"
-    if primitive == "ccm":
-        source, rows = entry.get("source"), entry.get("rows")
-        if not isinstance(source, str) or not source:
-            return f"source {source!r} is not a net name"
-        if not isinstance(rows, list) or not rows or not all(isinstance(row, list) and row for row in rows):
-            return "rows is not a list of finger lists"
-        for row in rows:
-            if not all(net is None or (isinstance(net, str) and net and net != source) for net in row):
-                return f"a row holds {row!r}, not drain names and nulls"
+    if primitive not in PRIMITIVES:
+        return f"primitive {primitive!r} is not one of {', '.join(PRIMITIVES)}"
+    if primitive == "ring":
+        if entry.get("kind") not in RING_KINDS:
+            return f"kind {entry.get('kind')!r} is not one of {', '.join(RING_KINDS)}"
+        return None
+
+    if primitive == "xcp":
+        drains, sources = entry.get("drains"), entry.get("sources")
+        if not (isinstance(drains, list) and len(drains) == 2 and all(map(_is_net, drains))
+                and drains[0] != drains[1]):
+            return f"drains {drains!r} is not a list of two different net names"
+        if not (isinstance(sources, list) and len(sources) == 2
+                and all(_is_net(net) and net not in drains for net in sources)):
+            return f"sources {sources!r} is not a list of two net names other than the drains"
+        return _rows_problem(entry.get("rows"), lambda net: net in drains, " and ".join(drains))
+
+    source, rows = entry.get("source"), entry.get("rows")
+    if not _is_net(source):
+        return f"source {source!r} is not a net name"
+    problem = _rows_problem(rows, lambda net: _is_net(net) and net != source, "drain names")
+    if problem or primitive == "ccm":
+        return problem
+    centre = entry.get("centre")
+    if not _is_net(centre) or not any(centre in row for row in rows):
+        return f"centre {centre!r} is not a drain of its rows"
     return None
 
 
@@ -127,11 +156,11 @@ def read_sidecar(path, cellname):
         raise Unreadable(f"sidecar {path} does not say that {WRITER} wrote it")
     if data.get("cell") != cellname:
         raise Unreadable(f"sidecar {path} is for cell {data.get('cell')!r}, not {cellname}")
+
+    # an empty subcells object is a valid sidecar, because the GDS decides what must be checked
     subcells = data.get("subcells")
     if not isinstance(subcells, dict):
         raise Unreadable(f"sidecar {path} has no subcells object")
-    if not subcells:
-        raise Unreadable(f"sidecar {path} is empty: it lists no subcells")
     for name, entry in subcells.items():
         problem = _entry_problem(name, entry)
         if problem:
@@ -177,13 +206,18 @@ def _interior(polygon):
     return kdb.Point(round(sum(p.x for p in points) / len(points)), round(sum(p.y for p in points) / len(points)))
 
 
-# common-centroid order
+# finger arrays
+
+NO_ENTRY = "not checked, because the sidecar gives no usable entry for it"
+
 
 class Finger:
     def __init__(self, box, scale):
         self.box = box
         self.x = Fraction(box.left + box.right, 2) * scale
         self.y = Fraction(box.bottom + box.top, 2) * scale
+        self.where = ""
+        self.sides = None
         self.net = None
 
 
@@ -238,11 +272,8 @@ def _netlist(layout, cell):
     return l2n, regions
 
 
-def check_mirror(layout, top, cell, entry):
-    """findings for a ccm_ array against its sidecar entry"""
-    if entry is None:
-        return ["not checked, because the sidecar gives no source net for it"]
-    source = entry["source"]
+def _trace(layout, cell, labels):
+    """rows of fingers with the label that each side reaches, and findings"""
 
     # a flat copy, so every net and label lies in one circuit
     flat = kdb.Layout()
@@ -253,80 +284,181 @@ def check_mirror(layout, top, cell, entry):
 
     gates = list(_devices(flat, copy).each())
     if not gates:
-        return ["no fingers (poly over diffusion)"]
+        return [], ["no fingers (poly over diffusion)"]
     l2n, regions = _netlist(flat, copy)
     names, findings = _label_nets(flat, copy, l2n, regions)
     labelled = set().union(*names.values()) if names else set()
-    wanted = [source] + sorted({net for row in entry["rows"] for net in row if net} - {source})
-    findings += [f"no label {net}" for net in wanted if net not in labelled]
+    findings += [f"no label {net}" for net in labels if net not in labelled]
     if findings:
-        return findings
+        return [], findings
 
-    # every finger takes the net of its side that is not the source
     scale = Fraction(str(flat.dbu)) * 1000
     rows = _rows(gates, scale)
     pieces = (_region(flat, copy, "diff") - _region(flat, copy, "poly")).merged()
     for r, row in enumerate(rows):
         for k, finger in enumerate(row):
-            where = f"row {r} finger {k} at x = {_um(finger.x)} um"
+            finger.where = f"row {r} finger {k} at x = {_um(finger.x)} um"
             sides = sorted(pieces.interacting(kdb.Region(finger.box)).each(), key=lambda p: p.bbox().left)
             if len(sides) != 2:
-                findings.append(f"{where} has {_count(len(sides), 'source/drain side')}, not 2")
+                findings.append(f"{finger.where} has {_count(len(sides), 'source/drain side')}, not 2")
                 continue
             nets = []
             for side, piece in zip(("left", "right"), sides):
                 net = l2n.probe_net(regions["sd"], _interior(piece))
                 found = sorted(names.get(net.cluster_id, ())) if net is not None else []
                 if not found:
-                    findings.append(f"{where}: its {side} side reaches no label")
+                    findings.append(f"{finger.where}: its {side} side reaches no label")
                 elif len(found) > 1:
-                    findings.append(f"{where}: its {side} side reaches labels {', '.join(found)}")
+                    findings.append(f"{finger.where}: its {side} side reaches labels {', '.join(found)}")
                 nets.append(found[0] if len(found) == 1 else None)
-            if None in nets:
-                continue
-            drains = [net for net in nets if net != source]
-            if len(drains) == 2:
-                findings.append(f"{where} has sides {nets[0]} and {nets[1]}, neither on the source net {source}")
-                continue
-            finger.net = drains[0] if drains else None
-    if findings:
-        return findings
+            if None not in nets:
+                finger.sides = tuple(nets)
+    return rows, findings
 
-    # rows end in dummies
+
+def _assign(rows, source_nets, sources):
+    """give every finger the net of its side that is not on a source, where sources maps each drain to its source"""
+    findings = []
+    for finger in (finger for row in rows for finger in row):
+        left, right = finger.sides
+        drains = [net for net in finger.sides if net not in source_nets]
+        if len(drains) == 2:
+            if len(source_nets) == 1:
+                on = f"the source net {source_nets[0]}"
+            else:
+                on = f"a source net ({', '.join(source_nets)})"
+            findings.append(f"{finger.where} has sides {left} and {right}, neither on {on}")
+        elif drains:
+            drain, other = (left, right) if left == drains[0] else (right, left)
+            if drain not in sources:
+                findings.append(f"{finger.where} drains to {drain}, which the sidecar does not name")
+            elif other != sources[drain]:
+                findings.append(f"{finger.where} is a finger of {drain} with its other side on {other}, "
+                                f"not on its source {sources[drain]}")
+            finger.net = drain
+    return findings
+
+
+def _traced(layout, cell, source_nets, sources):
+    """rows with the net of every finger, or findings"""
+    source_nets = list(dict.fromkeys(source_nets))
+    rows, findings = _trace(layout, cell, source_nets + sorted(set(sources) - set(source_nets)))
+    if not findings:
+        findings = _assign(rows, source_nets, sources)
+    return rows, findings
+
+
+def _traced_common(layout, cell, entry):
+    """_traced for a ccm_ or bin_ entry, whose drains all share its source"""
+    drains = sorted({net for row in entry["rows"] for net in row if net})
+    return _traced(layout, cell, [entry["source"]], dict.fromkeys(drains, entry["source"]))
+
+
+def _centre(rows):
+    fingers = [finger for row in rows for finger in row]
+    return ((min(f.x for f in fingers) + max(f.x for f in fingers)) / 2,
+            (min(f.y for f in fingers) + max(f.y for f in fingers)) / 2)
+
+
+def _name(net):
+    return net or "dummy"
+
+
+def _ends(rows):
+    findings = []
     for r, row in enumerate(rows):
         if row[0].net:
             findings.append(f"row {r} begins with {row[0].net}, not a dummy")
         if row[-1].net:
             findings.append(f"row {r} ends with {row[-1].net}, not a dummy")
+    return findings
 
-    # every device centred on the array
+
+def _centroids(rows, centre):
     fingers = [finger for row in rows for finger in row]
-    centre_x = (min(f.x for f in fingers) + max(f.x for f in fingers)) / 2
-    centre_y = (min(f.y for f in fingers) + max(f.y for f in fingers)) / 2
-    grid = GRID.nm
+    findings = []
     for net in sorted({f.net for f in fingers if f.net}):
         own = [f for f in fingers if f.net == net]
-        dx = sum(f.x for f in own) / len(own) - centre_x
-        dy = sum(f.y for f in own) / len(own) - centre_y
-        if dx * dx + dy * dy >= grid * grid:
+        dx = sum(f.x for f in own) / len(own) - centre[0]
+        dy = sum(f.y for f in own) / len(own) - centre[1]
+        if dx * dx + dy * dy >= GRID.nm ** 2:
             findings.append(f"device {net} centroid {math.hypot(dx, dy):.4g} nm from the array centre")
+    return findings
 
-    # each row mirror symmetric about the centre line
+
+def _mirror(rows, centre, image=None):
+    """finger k of each row against the k-th from the right, image naming the net that each net must face"""
+    findings = []
     for r, row in enumerate(rows):
         count = len(row)
         for k in range((count + 1) // 2):
-            left, right = row[k], row[count - 1 - k]
-            if left.net != right.net:
-                findings.append(f"row {r}: finger {k} ({left.net or 'dummy'}) and finger {count - 1 - k} "
-                                f"({right.net or 'dummy'}) are not mirror images")
-            off = abs(left.x + right.x - 2 * centre_x)
-            if off >= grid:
-                findings.append(f"row {r}: finger {count - 1 - k} is {float(off):.4g} nm from the mirror position "
-                                f"of finger {k}")
+            j = count - 1 - k
+            left, right = row[k], row[j]
+            if image is None and left.net != right.net:
+                findings.append(f"row {r}: finger {k} ({_name(left.net)}) and finger {j} ({_name(right.net)}) "
+                                "are not mirror images")
+            elif image is not None and right.net != image.get(left.net, left.net):
+                findings.append(f"row {r}: the mirror about the centre line maps finger {k} ({_name(left.net)}) "
+                                f"onto finger {j} ({_name(right.net)}), not onto "
+                                f"{_name(image.get(left.net, left.net))}")
+            off = abs(left.x + right.x - 2 * centre[0])
+            if off >= GRID.nm:
+                findings.append(f"row {r}: finger {j} is {float(off):.4g} nm from the mirror position of finger {k}")
+    return findings
 
-    # the traced pattern is the intended one
+
+def _point(rows, centre):
+    """finger k of row r against finger n-1-k of row R-1-r, through the array centre"""
+    findings, count = [], len(rows)
+    for r in range(count):
+        s = count - 1 - r
+        if len(rows[r]) != len(rows[s]):
+            if r < s:
+                findings.append(f"rows {r} and {s} have {len(rows[r])} and {_count(len(rows[s]), 'finger')}, "
+                                "so they cannot be point images")
+            continue
+        n = len(rows[r])
+        for k, finger in enumerate(rows[r]):
+            j = n - 1 - k
+            if (r, k) > (s, j):
+                continue
+            other = rows[s][j]
+            if finger.net != other.net:
+                findings.append(f"row {r} finger {k} ({_name(finger.net)}) and row {s} finger {j} "
+                                f"({_name(other.net)}) are not point images")
+            dx = finger.x + other.x - 2 * centre[0]
+            dy = finger.y + other.y - 2 * centre[1]
+            if dx * dx + dy * dy >= GRID.nm ** 2:
+                findings.append(f"row {s} finger {j} is {math.hypot(dx, dy):.4g} nm from the point image of "
+                                f"row {r} finger {k}")
+    return findings
+
+
+def _centre_slot(rows, centre, net):
+    """bit 0 must be one run of fingers in the middle row, across the vertical centre line"""
+    own = [(r, k) for r, row in enumerate(rows) for k, finger in enumerate(row) if finger.net == net]
+    if not own:
+        return [f"bit 0 ({net}) has no finger"]
+    middle = len(rows) // 2
+    others = sorted({r for r, _ in own if r != middle})
+    if others:
+        return [f"bit 0 ({net}) has fingers in row {', '.join(map(str, others))}, not only in the middle row {middle}"]
+    first, last = min(k for _, k in own), max(k for _, k in own)
+    findings = []
+    if last - first + 1 != len(own):
+        findings.append(f"bit 0 ({net}) is not one run of fingers: {len(own)} fingers spread over "
+                        f"fingers {first} to {last} of row {middle}")
+    row = rows[middle]
+    if row[first].x - centre[0] >= GRID.nm or centre[0] - row[last].x >= GRID.nm:
+        findings.append(f"bit 0 ({net}) does not take the centre slot: fingers {first} to {last} of row {middle} "
+                        "do not straddle the centre line")
+    return findings
+
+
+def _compare(rows, intended):
+    """the traced pattern against the sidecar's rows"""
+    findings = []
     traced = [[f.net for f in row] for row in rows]
-    intended = entry["rows"]
     if len(traced) != len(intended):
         findings.append(f"{_count(len(traced), 'row')} traced, the sidecar gives {len(intended)}")
     for r, (got, want) in enumerate(zip(traced, intended)):
@@ -338,8 +470,53 @@ def check_mirror(layout, top, cell, entry):
             k = wrong[0]
             findings.append(f"row {r} differs from the sidecar at {_count(len(wrong), 'finger')}, "
                             f"first at finger {k} "
-                            f"({got[k] or 'dummy'}, the sidecar gives {want[k] or 'dummy'})")
+                            f"({_name(got[k])}, the sidecar gives {_name(want[k])})")
     return findings
+
+
+def check_mirror(layout, top, cell, entry):
+    """findings for a ccm_ array against its sidecar entry"""
+    if entry is None:
+        return [NO_ENTRY]
+    rows, findings = _traced_common(layout, cell, entry)
+    if findings:
+        return findings
+    centre = _centre(rows)
+    return _ends(rows) + _centroids(rows, centre) + _mirror(rows, centre) + _compare(rows, entry["rows"])
+
+
+def check_binary(layout, top, cell, entry):
+    """findings for a bin_ array: a ccm_ array whose bit 0 takes the centre slot of an odd row count"""
+    if entry is None:
+        return [NO_ENTRY]
+    rows, findings = _traced_common(layout, cell, entry)
+    if findings:
+        return findings
+    centre = _centre(rows)
+    odd = len(rows) % 2 == 1
+    if not odd:
+        findings.append(f"{_count(len(rows), 'row')} traced, but a bin_ array needs an odd number, "
+                        "so that bit 0 has a centre slot")
+    findings += _ends(rows) + _centroids(rows, centre) + _mirror(rows, centre)
+    if odd:
+        findings += _centre_slot(rows, centre, entry["centre"])
+    return findings + _compare(rows, entry["rows"])
+
+
+def check_pair(layout, top, cell, entry):
+    """findings for an xcp_ pair: two rows, point symmetric, with the vertical mirror mapping A onto B"""
+    if entry is None:
+        return [NO_ENTRY]
+    (a, b), (source_a, source_b) = entry["drains"], entry["sources"]
+    rows, findings = _traced(layout, cell, [source_a, source_b], {a: source_a, b: source_b})
+    if findings:
+        return findings
+    centre = _centre(rows)
+    if len(rows) != 2:
+        findings.append(f"{_count(len(rows), 'row')} traced, but an xcp_ pair needs two ({a} {b} above {b} {a})")
+    findings += _ends(rows) + _centroids(rows, centre) + _point(rows, centre)
+    findings += _mirror(rows, centre, {a: b, b: a})
+    return findings + _compare(rows, entry["rows"])
 
 
 # guard rings
@@ -390,7 +567,7 @@ def check_ring(layout, top, cell, entry):
     return findings
 
 
-CHECKS = {"ccm_": check_mirror, "ring_": check_ring}
+CHECKS = {"ccm_": check_mirror, "bin_": check_binary, "xcp_": check_pair, "ring_": check_ring}
 
 
 def check_cell(folder, cellname):
@@ -425,11 +602,7 @@ def check_cell(folder, cellname):
 
     for name, cell in sorted(found.items()):
         prefix = next(prefix for prefix in PREFIXES if name.startswith(prefix))
-        check = CHECKS.get(prefix)
-        if check is None:
-            findings.append(f"{name}: no check for prefix {prefix} yet")
-            continue
-        findings += [f"{name}: {line}" for line in check(layout, top, cell, entries.get(name))]
+        findings += [f"{name}: {line}" for line in CHECKS[prefix](layout, top, cell, entries.get(name))]
     return findings, sorted(found)
 
 
@@ -441,7 +614,7 @@ def _built_cells():
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m kaot.geometry",
-                                     description="check common-centroid order and guard-ring closure in built GDS")
+                                     description="check finger order and guard-ring closure in built GDS")
     parser.add_argument("folder", help="folder that holds CELL.gds and CELL.geometry.json")
     parser.add_argument("cells", nargs="*", help="cells to check (default: every cell that kaot.build builds)")
     args = parser.parse_args(argv)
@@ -461,11 +634,15 @@ def main(argv=None):
             continue
         for line in findings:
             print(f"{cellname}: {line}")
+        seconds = time.perf_counter() - start
         if findings:
             status = status or 1
+        elif checked:
+            print(f"{cellname}: {len(checked)} subcells pass ({', '.join(checked)}) in {seconds:.2f} s")
         else:
-            print(f"{cellname}: {len(checked)} subcells pass ({', '.join(checked)}) "
-                  f"in {time.perf_counter() - start:.2f} s")
+            names = f"{', '.join(PREFIXES[:-1])} or {PREFIXES[-1]}"
+            print(f"{cellname}: holds no checked subcell (no {names} in the GDS or the sidecar), "
+                  f"passes in {seconds:.2f} s")
     return status
 
 

@@ -13,7 +13,9 @@ from kaot.chargepump.sink import NAME as SINK, Sink
 from kaot.geometry import check_cell, intents, main, sidecar_path, write_sidecar
 from kaot.primitives.mirror import Mirror
 from kaot.primitives.ring import Ring
-from tests.drawing import CELL, COLUMNS, MIRROR, RING, columns_of, draw_case, pattern_of, ring_cell
+from tests.drawing import (BINARY, BINARY_MIDDLE, BINARY_OUTER, BINARY_ROWS, BINARY_UNITS, CELL, COLUMNS, MIRROR,
+                           PAIR, PAIR_UNITS, RING, array_cell, binary_array, columns_of, draw_case, draw_plain_case,
+                           pair_array, pair_rows, pattern_of, ring_cell)
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -189,6 +191,212 @@ def test_label_off_its_metal_fails(tmp_path):
     matching(findings(tmp_path), "label XA sits on no met2 shape")
 
 
+# binary-weighted arrays
+
+def swap(units, first, second):
+    units = list(units)
+    units[first], units[second] = units[second], units[first]
+    return units
+
+
+@pytest.mark.parametrize("units", [[BINARY_UNITS], BINARY_ROWS], ids=["one_row", "three_rows"])
+def test_clean_binary_array_passes(tmp_path, units):
+    draw_case(tmp_path, array=binary_array(units))
+    assert check_cell(tmp_path, CELL) == ([], [BINARY, RING])
+
+
+def test_binary_bit0_off_centre_fails(tmp_path):
+    draw_case(tmp_path, array=binary_array([swap(BINARY_UNITS, 4, 2)]))
+    lines = findings(tmp_path)
+    matching(lines, f"{BINARY}: bit 0 (D0) does not take the centre slot: fingers 4 to 5 of row 0")
+    matching(lines, "device D0 centroid")
+
+
+def test_binary_bit0_outside_the_middle_row_fails(tmp_path):
+    top, middle = list(BINARY_OUTER), list(BINARY_MIDDLE)
+    top[3], middle[3] = "D0", "D1"
+    draw_case(tmp_path, array=binary_array([BINARY_OUTER, middle, top]))
+    lines = findings(tmp_path)
+    matching(lines, f"{BINARY}: bit 0 (D0) has fingers in row 2, not only in the middle row 1")
+    matching(lines, "device D0 centroid")
+
+
+def test_binary_bit0_in_two_runs_fails(tmp_path):
+    # bit 0 on both sides of a dummy finger, so the centroid and the mirror still hold
+    left = columns_of(BINARY_UNITS[:4])
+    row = left + ["D0", "S", "S", "D0", "S"] + left[::-1][1:]
+    intent = [pattern_of(row)]
+    cell = array_cell([row], name=BINARY)
+    draw_case(tmp_path, array=(cell, {"primitive": "bin", "source": "S", "centre": "D0", "rows": intent}))
+    assert findings(tmp_path) == [f"{BINARY}: bit 0 (D0) is not one run of fingers: 4 fingers spread over "
+                                  "fingers 8 to 12 of row 0"]
+
+
+@pytest.mark.parametrize("first, second", [(1, 2), (2, 3), (5, 6), (6, 7)],
+                         ids=["left_D2_D1", "left_D1_D2", "right_D2_D1", "right_D1_D2"])
+def test_binary_swapped_units_fail(tmp_path, first, second):
+    draw_case(tmp_path, array=binary_array([swap(BINARY_UNITS, first, second)], intent=binary_array()[1]["rows"]))
+    lines = findings(tmp_path)
+    matching(lines, "device D1 centroid")
+    matching(lines, "device D2 centroid")
+    matching(lines, "are not mirror images")
+    matching(lines, "differs from the sidecar")
+
+
+@pytest.mark.parametrize("units, text", [
+    ([BINARY_UNITS[1:]], "row 0 begins with D2"),
+    ([BINARY_UNITS[:-1]], "row 0 ends with D2"),
+    ([BINARY_OUTER[1:], BINARY_MIDDLE, BINARY_OUTER], "row 0 begins with D3"),
+    ([BINARY_OUTER, BINARY_MIDDLE, BINARY_OUTER[:-1]], "row 2 ends with D3"),
+], ids=["left", "right", "bottom_left", "top_right"])
+def test_binary_missing_dummy_fails(tmp_path, units, text):
+    draw_case(tmp_path, array=binary_array(units))
+    matching(findings(tmp_path), f"{BINARY}: {text}, not a dummy")
+
+
+def test_binary_with_two_rows_fails(tmp_path):
+    units = [None, "D1", "D0", "D1", None]
+    draw_case(tmp_path, array=binary_array([units, units]))
+    assert findings(tmp_path) == [f"{BINARY}: 2 rows traced, but a bin_ array needs an odd number, "
+                                  "so that bit 0 has a centre slot"]
+
+
+@pytest.mark.parametrize("shift, text", [(5, "row 0: finger 13 is 5 nm from the mirror position of finger 4"),
+                                         (-5, "row 0: finger 13 is 5 nm from the mirror position of finger 4"),
+                                         (4, None), (-4, None)])
+def test_binary_finger_shift(tmp_path, shift, text):
+    draw_case(tmp_path, array=binary_array(shifts={(0, 4): shift}))
+    assert findings(tmp_path) == ([f"{BINARY}: {text}"] if text else [])
+
+
+@pytest.mark.parametrize("shift, text", [(5, "device D0 centroid 5 nm from the array centre"),
+                                         (-5, "device D0 centroid 5 nm from the array centre"),
+                                         (4, None), (-4, None)])
+def test_binary_middle_row_shift(tmp_path, shift, text):
+    draw_case(tmp_path, array=binary_array(BINARY_ROWS, row_shifts={1: shift}))
+    assert findings(tmp_path) == ([f"{BINARY}: {text}"] if text else [])
+
+
+def test_binary_drain_that_the_sidecar_does_not_name_fails(tmp_path):
+    cell, entry = binary_array()
+    entry["rows"] = [[net if net != "D1" else "D2" for net in entry["rows"][0]]]
+    draw_case(tmp_path, array=(cell, entry))
+    lines = matching(findings(tmp_path), "drains to D1, which the sidecar does not name")
+    assert len(lines) == 4
+
+
+# cross-coupled pairs
+
+@pytest.mark.parametrize("sources", [("S", "S"), ("SA", "SB")], ids=["common_source", "separate_sources"])
+def test_clean_pair_passes(tmp_path, sources):
+    draw_case(tmp_path, array=pair_array(sources=sources))
+    assert check_cell(tmp_path, CELL) == ([], [RING, PAIR])
+
+
+def test_pair_in_one_row_fails(tmp_path):
+    draw_case(tmp_path, array=pair_array([[None, "DA", "DB", "DB", "DA", None]]))
+    lines = findings(tmp_path)
+    matching(lines, f"{PAIR}: 1 row traced, but an xcp_ pair needs two (DA DB above DB DA)")
+    matching(lines, "maps finger 2 (DA) onto finger 9 (DA), not onto DB")
+    matching(lines, "maps finger 4 (DB) onto finger 7 (DB), not onto DA")
+    assert not [line for line in lines if "centroid" in line or "point" in line]
+
+
+def test_pair_in_four_rows_fails(tmp_path):
+    draw_case(tmp_path, array=pair_array(PAIR_UNITS * 2))
+    assert findings(tmp_path) == [f"{PAIR}: 4 rows traced, but an xcp_ pair needs two (DA DB above DB DA)"]
+
+
+@pytest.mark.parametrize("row, first, second", [(1, 2, 3), (0, 2, 3), (1, 1, 4)],
+                         ids=["top_DA_DB", "bottom_DB_DA", "top_outer"])
+def test_pair_swapped_units_fail(tmp_path, row, first, second):
+    units = list(PAIR_UNITS)
+    units[row] = swap(units[row], first, second)
+    draw_case(tmp_path, array=pair_array(units, intent=pair_array()[1]["rows"]))
+    lines = findings(tmp_path)
+    matching(lines, "device DA centroid")
+    matching(lines, "device DB centroid")
+    matching(lines, "are not point images")
+    matching(lines, "differs from the sidecar")
+
+
+def test_pair_mirror_mapping_a_onto_a_fails(tmp_path):
+    # each row is point symmetric to the other, and the centroids hold, but the mirror keeps DA on DA
+    units = [[None, "DA", "DB", "DB", "DA", None], [None, "DA", "DB", "DB", "DA", None]]
+    draw_case(tmp_path, array=pair_array(units))
+    lines = findings(tmp_path)
+    assert len(lines) == 8
+    matching(lines, f"{PAIR}: row 1: the mirror about the centre line maps finger 2 (DA) onto finger 9 (DA)")
+
+
+@pytest.mark.parametrize("row, end, text", [
+    (0, "left", "row 0 begins with DB"), (0, "right", "row 0 ends with DA"),
+    (1, "left", "row 1 begins with DA"), (1, "right", "row 1 ends with DB"),
+])
+def test_pair_missing_dummy_fails(tmp_path, row, end, text):
+    units = list(PAIR_UNITS)
+    units[row] = units[row][1:] if end == "left" else units[row][:-1]
+    draw_case(tmp_path, array=pair_array(units))
+    lines = findings(tmp_path)
+    matching(lines, f"{PAIR}: {text}, not a dummy")
+    matching(lines, "rows 0 and 1 have")
+
+
+@pytest.mark.parametrize("device, source", [("DA", "SB"), ("DB", "SA")])
+def test_pair_finger_on_the_other_source_fails(tmp_path, device, source):
+    rows = pair_rows(PAIR_UNITS, ("SA", "SB"))
+    segment = rows[1][0] if device == "DA" else rows[1][1]
+    index = len(segment) - 1 if device == "DA" else 0
+    segment[index] = source
+    draw_case(tmp_path, array=pair_array(sources=("SA", "SB"), rows=rows))
+    lines = findings(tmp_path)
+    assert len(lines) == 1
+    own = "SA" if device == "DA" else "SB"
+    matching(lines, f"is a finger of {device} with its other side on {source}, not on its source {own}")
+
+
+def test_pair_finger_between_drains_fails(tmp_path):
+    rows = pair_rows(PAIR_UNITS, ("S", "S"))
+    rows[1][6] = "DB"
+    draw_case(tmp_path, array=pair_array(rows=rows))
+    matching(findings(tmp_path), "has sides DA and DB, neither on the source net S")
+
+
+@pytest.mark.parametrize("shift, text", [
+    (5, ["row 1 finger 4 is 5 nm from the point image of row 0 finger 7",
+         "row 1: finger 7 is 5 nm from the mirror position of finger 4"]),
+    (-5, ["row 1 finger 4 is 5 nm from the point image of row 0 finger 7",
+          "row 1: finger 7 is 5 nm from the mirror position of finger 4"]),
+    (4, []), (-4, []),
+])
+def test_pair_finger_shift(tmp_path, shift, text):
+    draw_case(tmp_path, array=pair_array(shifts={(1, 4): shift}))
+    assert findings(tmp_path) == [f"{PAIR}: {line}" for line in text]
+
+
+def test_pair_separate_sources_shift(tmp_path):
+    draw_case(tmp_path, array=pair_array(sources=("SA", "SB"), shifts={(0, 9): 5}))
+    assert findings(tmp_path) == [f"{PAIR}: row 1 finger 2 is 5 nm from the point image of row 0 finger 9",
+                                  f"{PAIR}: row 0: finger 9 is 5 nm from the mirror position of finger 2"]
+
+
+@pytest.mark.parametrize("array", [binary_array, pair_array], ids=["bin", "xcp"])
+def test_array_missing_from_the_sidecar_is_not_checked(tmp_path, array):
+    cell, _ = array()
+    gds = draw_case(tmp_path, array=array())
+    data = json.loads(sidecar_path(gds).read_text())
+    del data["subcells"][cell.name]
+    sidecar_path(gds).write_text(json.dumps(data))
+    assert findings(tmp_path) == [f"{cell.name}: in the GDS but not in the sidecar",
+                                  f"{cell.name}: not checked, because the sidecar gives no usable entry for it"]
+
+
+@pytest.mark.parametrize("label", ["SA", "SB", "DB"])
+def test_pair_missing_label_fails(tmp_path, label):
+    draw_case(tmp_path, array=pair_array(sources=("SA", "SB"), omit_labels=(label,)))
+    assert findings(tmp_path) == [f"{PAIR}: no label {label}"]
+
+
 # guard rings
 
 @pytest.mark.parametrize("layer", ["tap", "li1", "met1"])
@@ -243,19 +451,74 @@ def test_missing_sidecar_fails(tmp_path):
     ("{\"written_by\": ", "is unreadable"),
     ("", "is empty"),
     ("{}", "is empty"),
-    (json.dumps({"written_by": "kaot.build", "cell": CELL, "subcells": {}}), "is empty: it lists no subcells"),
+    (json.dumps({"written_by": "kaot.build", "cell": CELL}), "has no subcells object"),
     (json.dumps({"written_by": "nokit", "cell": CELL, "subcells": {RING: {"primitive": "ring", "kind": "psub"}}}),
      "does not say that kaot.build wrote it"),
     (json.dumps({"written_by": "kaot.build", "cell": CELL, "subcells": {MIRROR: {"primitive": "ccm", "source": "S",
                                                                                    "rows": "XA XB"}}}),
      "rows is not a list of finger lists"),
-], ids=["bad_json", "zero_bytes", "no_keys", "no_subcells", "other_writer", "bad_rows"])
+], ids=["bad_json", "zero_bytes", "no_keys", "no_subcells_object", "other_writer", "bad_rows"])
 def test_unusable_sidecar_fails(tmp_path, text, reason):
     gds = draw_case(tmp_path)
     sidecar_path(gds).write_text(text)
     lines = findings(tmp_path)
     matching(lines, reason)
     matching(lines, f"{MIRROR}: not checked")
+
+
+def test_sidecar_listing_no_subcells_fails_where_the_gds_has_some(tmp_path):
+    gds = draw_case(tmp_path)
+    write_sidecar(gds, CELL, {})
+    assert findings(tmp_path) == [f"{MIRROR}: in the GDS but not in the sidecar",
+                                  f"{RING}: in the GDS but not in the sidecar",
+                                  f"{MIRROR}: not checked, because the sidecar gives no usable entry for it"]
+
+
+BINARY_ENTRY = {"primitive": "bin", "source": "S", "centre": "D0", "rows": [[None, "D1", "D0", "D1", None]]}
+PAIR_ENTRY = {"primitive": "xcp", "drains": ["DA", "DB"], "sources": ["S", "S"],
+              "rows": [[None, "DB", "DA", None], [None, "DA", "DB", None]]}
+
+
+@pytest.mark.parametrize("name, change, reason", [
+    (BINARY, {"primitive": "ccm"}, "primitive 'ccm' does not match the name"),
+    (BINARY, {"source": None}, "source None is not a net name"),
+    (BINARY, {"source": ""}, "source '' is not a net name"),
+    (BINARY, {"rows": []}, "rows is not a list of finger lists"),
+    (BINARY, {"rows": [[]]}, "rows is not a list of finger lists"),
+    (BINARY, {"rows": [[None, "S", None]]}, "a row holds [None, 'S', None], not drain names and nulls"),
+    (BINARY, {"rows": [[None, 1, None]]}, "a row holds [None, 1, None], not drain names and nulls"),
+    (BINARY, {"centre": None}, "centre None is not a drain of its rows"),
+    (BINARY, {"centre": "D2"}, "centre 'D2' is not a drain of its rows"),
+    (BINARY, {"centre": "S"}, "centre 'S' is not a drain of its rows"),
+    (PAIR, {"drains": None}, "drains None is not a list of two different net names"),
+    (PAIR, {"drains": ["DA"]}, "drains ['DA'] is not a list of two different net names"),
+    (PAIR, {"drains": ["DA", "DA"]}, "drains ['DA', 'DA'] is not a list of two different net names"),
+    (PAIR, {"drains": ["DA", "DB", "DC"]}, "drains ['DA', 'DB', 'DC'] is not a list of two different net names"),
+    (PAIR, {"sources": "S"}, "sources 'S' is not a list of two net names other than the drains"),
+    (PAIR, {"sources": ["S"]}, "sources ['S'] is not a list of two net names other than the drains"),
+    (PAIR, {"sources": ["S", "DB"]}, "sources ['S', 'DB'] is not a list of two net names other than the drains"),
+    (PAIR, {"sources": ["S", None]}, "sources ['S', None] is not a list of two net names other than the drains"),
+    (PAIR, {"rows": None}, "rows is not a list of finger lists"),
+    (PAIR, {"rows": [[None, "DC", None]]}, "a row holds [None, 'DC', None], not DA and DB and nulls"),
+    (PAIR, {"rows": [[None, "S", None]]}, "a row holds [None, 'S', None], not DA and DB and nulls"),
+    ("xcp_other", {"primitive": "bin"}, "primitive 'bin' does not match the name"),
+    ("mim_case", {"primitive": "mim"}, "primitive 'mim' is not one of ccm, bin, xcp, ring"),
+])
+def test_garbled_entry_fails(tmp_path, name, change, reason):
+    entry = dict(BINARY_ENTRY if name.startswith("bin_") else PAIR_ENTRY, **change)
+    gds = draw_case(tmp_path, array=binary_array())
+    data = json.loads(sidecar_path(gds).read_text())
+    data["subcells"][name] = entry
+    sidecar_path(gds).write_text(json.dumps(data))
+    lines = findings(tmp_path)
+    assert lines[0] == f"sidecar {sidecar_path(gds)}: {name}: {reason}"
+    assert lines[1:] == [f"{BINARY}: not checked, because the sidecar gives no usable entry for it"]
+
+
+@pytest.mark.parametrize("entry", [BINARY_ENTRY, PAIR_ENTRY], ids=["bin", "xcp"])
+def test_sound_entry_is_read(tmp_path, entry):
+    path = write_sidecar(tmp_path / f"{CELL}.gds", CELL, {f"{entry['primitive']}_case": entry})
+    assert geometry.read_sidecar(path, CELL) == {f"{entry['primitive']}_case": entry}
 
 
 def test_sidecar_lacking_a_subcell_fails(tmp_path):
@@ -274,9 +537,45 @@ def test_sidecar_entry_missing_from_gds_fails(tmp_path):
     assert findings(tmp_path) == ["ccm_gone: in the sidecar but not in the GDS"]
 
 
-def test_prefix_without_a_check_fails(tmp_path):
-    draw_case(tmp_path, extra=("bin_case", "xcp_case"))
-    assert findings(tmp_path) == ["bin_case: no check for prefix bin_ yet", "xcp_case: no check for prefix xcp_ yet"]
+def test_arrays_without_fingers_fail(tmp_path):
+    draw_case(tmp_path, extra={BINARY: binary_array()[1], PAIR: pair_array()[1]})
+    assert findings(tmp_path) == [f"{name}: no fingers (poly over diffusion)" for name in (BINARY, PAIR)]
+
+
+# cells without a checked subcell
+
+def test_cell_without_checked_subcells_passes(tmp_path, capsys):
+    draw_plain_case(tmp_path)
+    assert check_cell(tmp_path, CELL) == ([], [])
+    assert main([str(tmp_path), CELL]) == 0
+    assert capsys.readouterr().out.startswith(f"{CELL}: holds no checked subcell (no ccm_, bin_, xcp_ or ring_ in "
+                                              "the GDS or the sidecar), passes in ")
+
+
+def test_cell_without_checked_subcells_needs_its_sidecar(tmp_path):
+    draw_plain_case(tmp_path, sidecar=False)
+    matching(findings(tmp_path), "no sidecar at")
+
+
+@pytest.mark.parametrize("text, reason", [
+    ("{\"written_by\": ", "is unreadable"),
+    ("", "is empty"),
+    ("{}", "is empty"),
+    ("[]", "is empty"),
+    (json.dumps({"written_by": "kaot.build", "cell": CELL}), "has no subcells object"),
+    (json.dumps({"written_by": "kaot.build", "cell": CELL, "subcells": []}), "has no subcells object"),
+    (json.dumps({"written_by": "kaot.build", "cell": "kaot_other", "subcells": {}}), "is for cell 'kaot_other'"),
+], ids=["bad_json", "zero_bytes", "no_keys", "empty_list", "no_subcells_object", "subcells_list", "other_cell"])
+def test_cell_without_checked_subcells_fails_on_an_unusable_sidecar(tmp_path, text, reason):
+    gds = draw_plain_case(tmp_path)
+    sidecar_path(gds).write_text(text)
+    assert len(matching(findings(tmp_path), reason)) == 1
+
+
+def test_cell_without_checked_subcells_fails_on_a_stale_sidecar(tmp_path):
+    gds = draw_plain_case(tmp_path)
+    write_sidecar(gds, CELL, {RING: {"primitive": "ring", "kind": "psub"}})
+    assert findings(tmp_path) == [f"{RING}: in the sidecar but not in the GDS"]
 
 
 # GDS states
