@@ -6,16 +6,58 @@ Extraction cannot see the order of the fingers in a common-centroid array or whe
 Arrays
 ------
 
-A finger is a poly gate over diffusion (66/20 over 65/20). Each finger is assigned to its device by tracing both of its source/drain sides through licon, li1, mcon, met1, via, met2 and any higher cuts and metals to the labels of the subcell (texts on datatype 5 of each metal, for example 69/5 on met2). A finger with both sides on the source net that the sidecar names is a dummy. Otherwise the side that is not on the source net is its drain, and the drain's label names its device.
+A finger is a poly gate over diffusion (66/20 over 65/20). Each finger is assigned to its device by tracing both of its source/drain sides through licon, li1, mcon, met1, via, met2 and any higher cuts and metals to the labels of the subcell (texts on datatype 5 of each metal, for example 69/5 on met2). Labels of the same name on separate shapes stand for one net. A finger with both sides on a source net that the sidecar names is a dummy. Otherwise the side that is not on a source net is its drain, and the drain's label names its device. In an ``xcp_`` pair the other side must be the source that the sidecar gives for that device, so a finger of A whose other side lies on B's source is a finding.
 
-Fingers are grouped into rows by their gates' vertical extent, bottom row first and left to right within a row. The array centre is the midpoint of the outermost finger centres, dummies included, which for one row is the midpoint of its first and last finger. An array passes when all of the following hold:
+Fingers are grouped into rows by their gates' vertical extent, bottom row first and left to right within a row. Finger k of a row counts from the left, n is the number of fingers in the row, and R is the number of rows. The array centre is the midpoint of the outermost finger centres, dummies included, which for one row is the midpoint of its first and last finger. Positions are compared to less than one manufacturing grid step (5 nm), so a finger 4 nm from its mirror position passes and one 5 nm away fails. Each array is held to the rules below.
 
-- every row begins and ends with a dummy;
-- the centroid of every device's fingers lies less than one manufacturing grid step (5 nm) from the array centre;
-- within each row, finger k and the k-th finger from the right belong to the same device and mirror each other about the centre line to less than 5 nm;
-- the traced pattern equals the pattern in the sidecar.
+==========================================================================================  =====  =====  =====
+rule                                                                                        ccm\_  bin\_  xcp\_
+==========================================================================================  =====  =====  =====
+every row begins and ends with a dummy                                                      yes    yes    yes
+the centroid of every device's fingers lies less than 5 nm from the array centre            yes    yes    yes
+finger k and finger n-1-k of each row belong to the same device                             yes    yes
+finger k and finger n-1-k of each row mirror each other about the centre line               yes    yes    yes
+the row count is odd                                                                               yes
+bit 0 takes the centre slot                                                                        yes
+the row count is two                                                                                      yes
+finger k of row r and finger n-1-k of row R-1-r are images through the array centre                       yes
+the mirror about the vertical centre line maps A onto B, B onto A and dummies onto dummies                yes
+the traced pattern equals the pattern in the sidecar                                        yes    yes    yes
+==========================================================================================  =====  =====  =====
 
-A finger side that reaches no label or two different labels is a finding, and so is a finger with neither side on the source net. A label that sits on no shape of its metal is a finding. The source net and every drain in the sidecar must be labelled in the subcell. Only ``ccm_`` arrays are checked so far. A ``bin_`` or ``xcp_`` subcell gives the finding ``no check for prefix bin_ yet``, so a cell that holds one cannot pass.
+Bit 0 of a ``bin_`` array (the net that the sidecar names as its centre) takes the centre slot when all of its fingers lie in the middle row as one run of neighbouring fingers whose first finger lies left of the centre line and whose last finger lies right of it, each to within 5 nm. This is the only place for a single-unit device in an array whose other devices are mirrored, so an array with an even row count fails outright and its centre slot is not examined.
+
+An ``xcp_`` pair is held to both symmetries because the comparator mirrors one half onto the other about the vertical centre line. A single row A B B A is point symmetric and its centroids coincide, but the vertical mirror maps A onto A, so it fails. Two rows A B above B A meet every rule.
+
+The findings of an array are listed below. Each is printed after the subcell's name. The first nine come from tracing, and any of them stops the check of that subcell before its pattern is examined.
+
+========================================================  ===========================================================
+finding                                                   cause
+========================================================  ===========================================================
+``no fingers (poly over diffusion)``                      the subcell holds no gate
+``no label S``                                            a source or drain in the sidecar has no label in the subcell
+``label XA sits on no met2 shape``                        a label lies off the metal of its layer
+``has 1 source/drain side, not 2``                        a gate at the end of its diffusion
+``its left side reaches no label``                        an open between a finger side and the labelled nets
+``its left side reaches labels XA, XB``                   a short between two labelled nets
+``has sides XA and XB, neither on the source net S``      a finger between two drains
+``drains to D1, which the sidecar does not name``         a drain that the sidecar's rows do not hold
+``is a finger of DA with its other side on SB``           an ``xcp_`` finger on the other device's source
+``row 0 begins with XA, not a dummy``                     a missing dummy, likewise ``ends with``
+``device XA centroid 5 nm from the array centre``         an unbalanced pattern or a shifted row
+``are not mirror images``                                 a ``ccm_`` or ``bin_`` row that is not mirror symmetric
+``is 5 nm from the mirror position of finger 4``          a finger off its mirror position
+``rows 0 and 1 have 10 and 12 fingers``                   ``xcp_`` rows of unequal length
+``are not point images``                                  an ``xcp_`` pattern that is not point symmetric
+``is 5 nm from the point image of row 0 finger 7``        an ``xcp_`` finger off its point image
+``the mirror about the centre line maps finger 2 (DA)``   an ``xcp_`` row whose vertical mirror does not map A onto B
+``2 rows traced, but a bin_ array needs an odd number``   a ``bin_`` array without a middle row
+``1 row traced, but an xcp_ pair needs two``              an ``xcp_`` pair of another row count
+``bit 0 (D0) has fingers in row 2``                       bit 0 outside the middle row
+``bit 0 (D0) is not one run of fingers``                  bit 0 split by another finger
+``bit 0 (D0) does not take the centre slot``              bit 0 in the middle row but off the centre line
+``row 0 differs from the sidecar at 8 fingers``           a traced pattern other than the intended one
+========================================================  ===========================================================
 
 Guard rings
 -----------
@@ -25,7 +67,7 @@ In a ``ring_`` subcell, tap (65/44), li1 and met1 must each merge into exactly o
 Sidecar
 -------
 
-``python -m kaot.build layouts`` writes ``CELL.geometry.json`` beside every ``CELL.gds``. The intents come from the primitives that the cell object holds (``Mirror.intent()`` and ``Ring.intent()``), for every prefixed subcell placed in its laygo2 design, and the build fails when a placed subcell has no primitive to give its intent. The file holds one object:
+``python -m kaot.build layouts`` writes ``CELL.geometry.json`` beside every ``CELL.gds``. The intents come from the ``intent()`` method of the primitives that the cell object holds (such as ``Mirror.intent()`` and ``Ring.intent()``), for every prefixed subcell placed in its laygo2 design, and the build fails when a placed subcell has no primitive to give its intent. The file holds one object:
 
 ==============  ============================================================================
 key             content
@@ -35,17 +77,25 @@ key             content
 ``subcells``    one entry a subcell, keyed by cell name
 ==============  ============================================================================
 
-Each entry names its ``primitive``, which must match the prefix of its name.
+Each entry names its ``primitive``, which must match the prefix of its name. Rows are listed bottom row first, and each row gives its fingers from left to right.
 
 =============  ===============  ===========================================================================
 primitive      key              content
 =============  ===============  ===========================================================================
 ``ccm``        ``source``       the common source net, ``"S"``
-``ccm``        ``rows``         one list a row, bottom row first, with the drain net of every finger from left to right and ``null`` for a dummy
+``ccm``        ``rows``         one list a row with the drain net of every finger and ``null`` for a dummy
+``bin``        ``source``       the common source net
+``bin``        ``centre``       the drain net of bit 0, which must take the centre slot
+``bin``        ``rows``         as for ``ccm``
+``xcp``        ``drains``       the drain nets of device A and device B, in that order
+``xcp``        ``sources``      the source nets of A and B, the same name twice for a common source
+``xcp``        ``rows``         as for ``ccm``, each finger holding a name from ``drains`` or ``null``
 ``ring``       ``kind``         ``"psub"`` or ``"nwell"``
 =============  ===============  ===========================================================================
 
-A sidecar that is missing, is not JSON, is empty, lists no subcells, names another writer or cell, or holds a malformed entry fails the cell. A subcell in the GDS that the sidecar lacks, and an entry that the GDS lacks, are findings as well.
+A sidecar that is missing, is not JSON, is empty (no bytes, or a JSON value with no content such as ``{}``), has no ``subcells`` object, names another writer or cell, or holds a malformed entry fails the cell, and the finding names the entry and the fault, for example ``bin_case: centre 'D2' is not a drain of its rows``. A subcell in the GDS that the sidecar lacks, and an entry that the GDS lacks, are findings as well.
+
+A cell that holds no ``ccm_``, ``bin_``, ``xcp_`` or ``ring_`` subcell (the test capacitor, whose GDS holds only ``mim_`` units) passes when its sidecar is valid and its ``subcells`` object is empty. An empty ``subcells`` object is therefore not refused by itself. The failing case of finding R5 in Design review, a sidecar that names nothing and so lets the check examine nothing, still fails, because the subcells to examine are taken from the GDS. Every prefixed subcell that the GDS holds and the sidecar lacks is reported as ``in the GDS but not in the sidecar``, and the subcell is then checked without an entry, which an array reports as ``not checked``. The four sidecar states of R5 (missing, unreadable, empty and differing from the GDS) each fail in tests/test_geometry.py, both for a cell with an array and a ring and for a cell without any checked subcell.
 
 Planted faults
 --------------
@@ -56,7 +106,7 @@ The sign-off's faults check plants two bugs in a copy of the project, rebuilds i
 fault                patch (tests/faults/)                                                        finding
 ===================  ===========================================================================  ===========================
 centroid_swap        the first two units after the dummies of every mirror row change places      ``are not mirror images``
-guard_ring_open      the east side of every ring stops one track short of the north side         ``is not one closed loop``
+guard_ring_open      the east side of every ring stops one track short of the north side          ``is not one closed loop``
 ===================  ===========================================================================  ===========================
 
 Command line
@@ -64,7 +114,7 @@ Command line
 
 ``python -m kaot.geometry FOLDER [CELL ...]`` checks ``FOLDER/CELL.gds`` against ``FOLDER/CELL.geometry.json`` for each cell given, or for every cell in ``kaot.build.CELLS`` when none is given. ``make check-geometry`` runs it on build/gds without building anything, so a cell whose GDS was not built fails. ``make test`` runs it after the layouts.
 
-Each finding is printed on one line, as in ``kaot_cp_sink: ccm_n_w14_l4_u2_r2x2_d1_XA_XB: device XA centroid 5 nm from the array centre``. A cell that passes prints one line naming the subcells that were checked. Row and finger numbers in findings count from 0, like the lists in the sidecar.
+Each finding is printed on one line, as in ``kaot_cp_sink: ccm_n_w14_l4_u2_r2x2_d1_XA_XB: device XA centroid 5 nm from the array centre``. A cell that passes prints one line naming the subcells that were checked, or a line saying that it holds no checked subcell. Row and finger numbers in findings count from 0, like the lists in the sidecar.
 
 ======  ===================================================================
 status  meaning
