@@ -6,6 +6,7 @@ import pytest
 from laygo2.object.database import Design
 
 from kaot.export import export
+from kaot.geometry import check_cell, write_sidecar
 from kaot.primitives.binary import SPARE, Binary, binary_pattern
 from kaot.route import label
 from kaot.tech import grids
@@ -147,12 +148,14 @@ def test_50um2_units_are_buildable():
 
 
 def _export(binary, path):
+    """the array alone in a top cell named case, with its ports labelled and its sidecar beside it"""
     design = Design(name="case", libname="kaot")
     instance = binary.template().generate(name="array")
     design.place(instance, grids.placement(), [0, 0])
     for net in binary.ports:
         label(design, net, instance.pins[net])
     export(design, path)
+    write_sidecar(path, "case", {binary.cellname: binary.intent()})
     layout = kdb.Layout()
     layout.read(str(path))
     return layout
@@ -171,3 +174,21 @@ def test_size_grid_builds_and_exports(key, tmp_path):
     assert gates.count() == sum(len(row) for row in binary.intent()["rows"])
     texts = {text.string for text in kdb.Texts(cell.begin_shapes_rec(layout.find_layer(70, 5))).each()}
     assert texts == set(binary.drains) | {"G", "S", "B"}
+    assert check_cell(tmp_path, "case") == ([], [binary.cellname])
+
+
+def test_built_array_with_bit0_off_centre_fails(tmp_path, monkeypatch):
+    binary = make(GRID["trim_three_rows"])
+    drawn = Binary.units
+
+    def moved(self):
+        rows = drawn(self)
+        middle = rows[len(rows) // 2]
+        centre = len(middle) // 2
+        middle[centre], middle[centre + 1] = middle[centre + 1], middle[centre]
+        return rows
+
+    monkeypatch.setattr(Binary, "units", moved)
+    _export(binary, tmp_path / "case.gds")
+    findings, _ = check_cell(tmp_path, "case")
+    assert any("D0" in line and "centre" in line for line in findings), findings
