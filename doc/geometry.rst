@@ -62,7 +62,7 @@ finding                                                   cause
 Guard rings
 -----------
 
-In a ``ring_`` subcell, tap (65/44), li1 and met1 must each merge into exactly one polygon with exactly one hole. The tap must lie wholly under the implant of the ring's kind in the sidecar (psdm for psub, nsdm for nwell), and wholly inside nwell for an nwell ring or wholly outside it for a psub ring. Every cell that places the ring must have devices, and all of them (poly over diffusion, flattened, the ring left out) must lie inside the hole of each of the three layers.
+In a ``ring_`` subcell, tap (65/44), li1 and met1 must each merge into exactly one polygon with exactly one hole. The tap must lie wholly under the implant of the ring's kind in the sidecar (psdm for psub, nsdm for nwell), and wholly inside nwell for an nwell ring or wholly outside it for a psub ring. A cell may place more than one ring, such as a psub ring around its nfets beside an nwell ring around its pfets. Every device of a cell that places rings (poly over diffusion, flattened, the rings left out) must lie inside the hole of one of those rings in each of the three layers, and every ring must hold at least one of them.
 
 Sidecar
 -------

@@ -521,8 +521,8 @@ def check_pair(layout, top, cell, entry):
 
 # guard rings
 
-def check_ring(layout, top, cell, entry):
-    """findings for a ring_ subcell: one closed loop a layer, around every device of each cell that places it"""
+def _holes(layout, cell):
+    """the hole of each ring layer that forms one closed loop, and findings for those that do not"""
     findings, holes = [], {}
     for name in RING_LAYERS:
         polygons = list(_region(layout, cell, name).merged().each())
@@ -532,6 +532,30 @@ def check_ring(layout, top, cell, entry):
                             f"with {_count(count, 'hole')}")
             continue
         holes[name] = kdb.Region(kdb.Polygon(list(polygons[0].each_point_hole(0))))
+    return holes, findings
+
+
+def _placed_holes(layout, parent, ring):
+    """the holes of every placement of one ring cell in parent, by layer, in the parent's frame"""
+    holes, _ = _holes(layout, ring)
+    placed = {name: kdb.Region() for name in holes}
+    for instance in parent.each_inst():
+        if instance.cell_index != ring.cell_index():
+            continue
+        for trans in instance.cell_inst.each_cplx_trans():
+            for name, hole in holes.items():
+                placed[name] += hole.transformed(trans)
+    return placed
+
+
+def check_ring(layout, top, cell, entry):
+    """findings for a ring_ subcell: one closed loop a layer, guarding devices of each cell that places it
+
+    A cell may place several rings (a psub ring for its nfets beside an nwell ring for its
+    pfets), so every device of the cell must lie inside the hole of one of its rings, and
+    every ring must hold at least one device.
+    """
+    holes, findings = _holes(layout, cell)
 
     # the tap's implant and well must be those of the kind that the sidecar gives
     if entry is not None:
@@ -550,20 +574,25 @@ def check_ring(layout, top, cell, entry):
         if parent_index not in scope:
             continue
         parent = layout.cell(parent_index)
-        devices = _devices(layout, parent, skip=[cell.cell_index()])
-        if devices.is_empty():
+        rings = {instance.cell_index for instance in parent.each_inst()
+                 if layout.cell(instance.cell_index).name.startswith("ring_")}
+        devices = _devices(layout, parent, skip=sorted(rings))
+        own = _placed_holes(layout, parent, cell)
+        if devices.is_empty() or all(devices.inside(hole).is_empty() for hole in own.values()):
             findings.append(f"guards no device in {parent.name}")
             continue
-        for instance in parent.each_inst():
-            if instance.cell_index != cell.cell_index():
-                continue
-            for trans in instance.cell_inst.each_cplx_trans():
-                for name, hole in holes.items():
-                    outside = devices.not_inside(hole.transformed(trans))
-                    if not outside.is_empty():
-                        first = outside.bbox().center().to_dtype(layout.dbu)
-                        findings.append(f"{_count(outside.count(), 'device')} of {parent.name} outside the "
-                                        f"{name} hole, one near ({first.x:g}, {first.y:g}) um")
+        every = {name: kdb.Region() for name in holes}
+        for ring in rings:
+            for name, hole in _placed_holes(layout, parent, layout.cell(ring)).items():
+                if name in every:
+                    every[name] += hole
+        for name, hole in every.items():
+            outside = devices.not_inside(hole.merged())
+            if not outside.is_empty():
+                first = outside.bbox().center().to_dtype(layout.dbu)
+                where = "the" if len(rings) == 1 else "every"
+                findings.append(f"{_count(outside.count(), 'device')} of {parent.name} outside {where} "
+                                f"{name} hole, one near ({first.x:g}, {first.y:g}) um")
     return findings
 
 

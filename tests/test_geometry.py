@@ -440,6 +440,40 @@ def test_ring_around_no_device_fails(tmp_path):
     assert findings(tmp_path) == [f"{RING}: guards no device in {CELL}"]
 
 
+def _two_rings(folder, devices):
+    """CELL.gds with a psub ring and an nwell ring side by side and a small device at each x in devices"""
+    library = gdstk.Library("kaot", unit=1e-6, precision=1e-9)
+    top = gdstk.Cell(CELL)
+    left, right = ring_cell(5000, 5000, name="ring_left"), ring_cell(5000, 5000, name="ring_right", layers=("nsdm", "nwell"))
+    top.add(gdstk.Reference(left, (0, 0)), gdstk.Reference(right, (8, 0)))
+    for x in devices:
+        top.add(gdstk.rectangle((x, 2), (x + 1, 4), layer=65, datatype=20))
+        top.add(gdstk.rectangle((x + 0.25, 1.8), (x + 0.75, 4.2), layer=66, datatype=20))
+    library.add(top, left, right)
+    gds = folder / f"{CELL}.gds"
+    library.write_gds(gds)
+    write_sidecar(gds, CELL, {"ring_left": {"primitive": "ring", "kind": "psub"},
+                              "ring_right": {"primitive": "ring", "kind": "nwell"}})
+
+
+def test_two_rings_each_around_own_devices_pass(tmp_path):
+    _two_rings(tmp_path, [2, 10])
+    assert findings(tmp_path) == []
+
+
+def test_device_outside_both_rings_fails(tmp_path):
+    _two_rings(tmp_path, [2, 10, 17])
+    lines = findings(tmp_path)
+    assert len(lines) == 6
+    assert len(matching(lines, f"1 device of {CELL} outside every tap hole")) == 2
+
+
+@pytest.mark.parametrize("devices, empty", [([2], "ring_right"), ([10], "ring_left")])
+def test_one_of_two_rings_around_no_device_fails(tmp_path, devices, empty):
+    _two_rings(tmp_path, devices)
+    assert findings(tmp_path) == [f"{empty}: guards no device in {CELL}"]
+
+
 # sidecar states
 
 def test_missing_sidecar_fails(tmp_path):
