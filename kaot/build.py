@@ -3,12 +3,13 @@ import sys
 import time
 from pathlib import Path
 
+from kaot.calibration.ctest import NAME as CTEST, Ctest
 from kaot.chargepump.sink import NAME as SINK, SIZES, Sink, load_sizes
 from kaot.chargepump.source import NAME as SOURCE, Source
 from kaot.export import export
 from kaot.geometry import intents, sidecar_path, write_sidecar
 
-CELLS = {SINK: (Sink, "sink"), SOURCE: (Source, "source")}
+CELLS = {SINK: (Sink, "sink"), SOURCE: (Source, "source"), CTEST: (Ctest, "ctest")}
 
 
 def _cells(sizes_path):

@@ -81,8 +81,20 @@ MET3_VIA2_ENCLOSE = Rule("m3.4", 65, "met3 enclosure of via2")
 VIA3_SIZE = Rule("via3.1", 200, "via3 size")
 MET3_VIA3_ENCLOSE = Rule("via3.4", 60, "met3 enclosure of via3")
 MET3_VIA3_ENCLOSE_END = Rule("via3.5", 90, "met3 enclosure of via3 in one direction")
+VIA3_SPACE = Rule("via3.2", 200, "via3 spacing")
 MET4_WIDTH = Rule("m4.1", 300, "met4 width")
+MET4_SPACE = Rule("m4.2", 300, "met4 spacing")
 MET4_VIA3_ENCLOSE = Rule("m4.3", 65, "met4 enclosure of via3")
+MET4_WIDE_SPACE = Rule("m4.5ab", 400, "met4 spacing to met4 wider than 3 um")
+
+# MIM capacitor (capm is the top plate, over met3)
+CAPM_WIDTH = Rule("capm.1", 1000, "capm width")
+CAPM_SPACE = Rule("capm.2a", 840, "capm spacing")
+MET3_CAPM_ENCLOSE = Rule("capm.3", 140, "met3 enclosure of capm")
+CAPM_VIA3_ENCLOSE = Rule("capm.4", 140, "capm enclosure of via3")
+CAPM_VIA3_SPACE = Rule("capm.5", 140, "capm spacing to via3")
+CAPM_VIA2_SPACE = Rule("capm.8", 140, "capm spacing to via2, as Magic checks it")
+CAPM_MET3_SPACE = Rule("capm.11", 500, "capm spacing to met3 that does not overlap capm")
 
 # implants and thick-oxide markers
 IMPLANT_ENCLOSE_DIFF = Rule("nsd.5a", 125, "implant enclosure of diffusion and tap")
@@ -101,6 +113,10 @@ WIRE_END = Rule("wire end", 100, "a routed wire's run past the edge of the wire 
 MODEL_W_MIN = Rule("model bins", 420, "least width per finger with a model bin")
 MODEL_W_MAX = Rule("model bins", 1010000, "greatest width per finger with a model bin")
 MODEL_L_MAX = Rule("model bins", 20200, "greatest length with a model bin")
+
+# width and length range of one cap_mim_m3_1 unit in the kit's Magic device parameters (wmin, lmin, wmax, lmax)
+MIM_SIZE_MIN = Rule("cap_mim_m3_1 range", 2000, "least width and length of a MIM unit")
+MIM_SIZE_MAX = Rule("cap_mim_m3_1 range", 30000, "greatest width and length of a MIM unit")
 
 
 def snap(nm, up=True):
