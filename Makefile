@@ -111,3 +111,42 @@ model-range: env
 
 clean:
 	rm -rf $(BUILD)
+
+# capacitance of kaot_ctest from a netlist, by default the extracted one, at the seven runs of the DC
+# benches. The specification's ss corner takes high and its ff corner low resistance and capacitance,
+# which the kit pairs with typical transistors only, in its hh and ll sections. The cell holds no
+# transistor, so those sections stand in for ss and ff here.
+.PHONY: ctest-extract ctest-cap
+CAP_RUNS := $(DC_RUNS)
+CAP_SECTIONS := tt:tt ss:hh ff:ll sf:sf fs:fs
+CTEST_NETLIST := $(BUILD)/extracted/kaot_ctest.spice
+CTEST_FIGURES := c_top_pf c_top_bot_pf c_top_sub_ff c_bot_sub_ff
+SPICE_ERRORS := ^ *((Error|ERROR|Fatal|FATAL)\b|error:)|aborted|interrupted due to error|Undefined parameter|Unable to open|Too (few|many) parameters
+
+ctest-extract: env netlists layouts
+	@signoff extract $(CONFIG) kaot_ctest
+
+ctest-cap: env
+	@netlist="$(abspath $(CTEST_NETLIST))"; \
+	test -s "$$netlist" || { echo "no netlist at $(CTEST_NETLIST); make ctest-extract writes the extracted one"; exit 1; }; \
+	{ grep -Eq '^\.subckt +kaot_ctest +TOP +BOT *$$' "$$netlist" && grep -Eq '^\.ends' "$$netlist"; } || \
+		{ echo "$(CTEST_NETLIST) holds no whole subcircuit kaot_ctest TOP BOT"; exit 1; }; \
+	grep -Eiq '^x[^ ]* +[^ ]+ +[^ ]+ +sky130_fd_pr__cap_mim_m3_1 ' "$$netlist" || \
+		{ echo "$(CTEST_NETLIST) holds no sky130_fd_pr__cap_mim_m3_1"; exit 1; }; \
+	for run in $(CAP_RUNS); do \
+		folder=$(BUILD)/ctest-cap/$$run; mkdir -p $$folder; \
+		section=; for pair in $(CAP_SECTIONS); do [ "$${pair%%:*}" = "$${run%_*}" ] && section=$${pair#*:}; done; \
+		test -n "$$section" || { echo "no model section for the corner of run $$run in CAP_SECTIONS"; exit 1; }; \
+		printf '.lib %s %s\n.temp %s\n.include "%s"\n' "$(MODELS)" $$section $${run#*_} "$$netlist" > $$folder/conditions.spice; \
+		(cd $$folder && ngspice -b $(CURDIR)/benches/ctest_cap.sp > run.out 2>&1) || { echo "ngspice failed, see $$folder/run.out"; exit 1; }; \
+		if grep -Eq '$(SPICE_ERRORS)' $$folder/run.out; then echo "ngspice reported an error in $$folder/run.out"; exit 1; fi; \
+		for figure in $(CTEST_FIGURES); do \
+			grep -Eq "^$$figure *= +-?[0-9.]+e[-+][0-9]+$$" $$folder/run.out || { echo "$$figure missing from $$folder/run.out"; exit 1; }; \
+		done; \
+	done
+	@printf '%-22s' figure; for run in $(CAP_RUNS); do printf '%11s' $$run; done; echo
+	@for figure in $(CTEST_FIGURES); do \
+		printf '%-22s' $$figure; \
+		for run in $(CAP_RUNS); do printf '%11.5g' $$(sed -n "s/^$$figure *= *//p" $(BUILD)/ctest-cap/$$run/run.out); done; \
+		echo; \
+	done
