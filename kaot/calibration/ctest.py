@@ -34,7 +34,8 @@ class Ctest:
         self.mim = Mim(sizes["w"], sizes["l"], sizes["rows"], sizes["columns"])
 
     def spice(self):
-        body = [f".subckt {self.name} {' '.join(self.ports)}", f"XMIM TOP BOT {self.mim.cellname}", f".ends {self.name}"]
+        body = [f".subckt {self.name} {' '.join(self.ports)}", f"XMIM TOP BOT {self.mim.cellname}",
+                f".ends {self.name}"]
         return self.mim.spice() + "\n".join(body) + "\n"
 
     def layout(self):

@@ -68,7 +68,9 @@ class Mim(Primitive):
     so the gaps between units hold met3 and capm.2b does not apply. Each unit's capm is
     filled with via3 to a met4 plate a little larger than it, and the plates are joined by met4
     straps along every row and column into the TOP band. Nothing lies under the sheet but
-    the substrate: no diffusion, tap, poly, li1, met1 or nwell edge crosses a unit.
+    the substrate: no diffusion, tap, poly, li1, met1 or nwell edge crosses a unit. Met3
+    of a parent cell that is not joined to the sheet must keep rules.CAPM_MET3_SPACE from
+    every capm, which reaches beyond the cell's edge.
     """
 
     ports = ("TOP", "BOT")

@@ -94,7 +94,9 @@ MET3_CAPM_ENCLOSE = Rule("capm.3", 140, "met3 enclosure of capm")
 CAPM_VIA3_ENCLOSE = Rule("capm.4", 140, "capm enclosure of via3")
 CAPM_VIA3_SPACE = Rule("capm.5", 140, "capm spacing to via3")
 CAPM_VIA2_SPACE = Rule("capm.8", 140, "capm spacing to via2, as Magic checks it")
-CAPM_MET3_SPACE = Rule("capm.11", 500, "capm spacing to met3 that does not overlap capm")
+# the kit's KLayout deck gives capm.11 as 0.5 um, but Magic checks 1.34 um, and so does the deck's
+# capm.2b_a, which keeps such met3 1.2 um from the bottom plate, capm grown by capm.3
+CAPM_MET3_SPACE = Rule("capm.11", 1340, "capm spacing to met3 that is not its bottom plate")
 
 # implants and thick-oxide markers
 IMPLANT_ENCLOSE_DIFF = Rule("nsd.5a", 125, "implant enclosure of diffusion and tap")

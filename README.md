@@ -14,6 +14,8 @@ KAOT is a Python layout library for SKY130 thick-oxide analog design. Its primit
 | `make sink-dc-flat` | the same runs on a flat netlist written by hand, the second calculation of the sink's DC figures |
 | `make sink-dc-short-cascode` | the sink's output current with 0.5 um cascodes, the reason for their 1 um length |
 | `make source-dc` | the DC runs of kaot_cp_source at the same seven runs, each at its corner's VDD (3.3 V at tt, 3.0 V at ss, sf and fs, 3.6 V at ff), one build folder each (see the kaot_cp_source datasheet) |
+| `make ctest-extract` | builds the netlists and layouts and writes the extracted netlist of kaot_ctest to build/extracted with `signoff extract` |
+| `make ctest-cap` | the capacitance of kaot_ctest from that netlist (or CTEST_NETLIST) at the same seven runs, one build folder each (see the kaot_ctest datasheet) |
 | `make model-range` | one run at each edge of the kit's model bins for both thick-oxide devices, the source of the width and length limits in kaot/tech/rules.py |
 
 The corners keep the kit's names. Note that in this kit's model files the fs section is slow N and fast P for nfet_g5v0d10v5 and pfet_g5v0d10v5, the opposite of its header comment.
@@ -39,8 +41,9 @@ These come with the machine image, not from a package registry. Debian serves ng
 |---|---|
 | kaot/geometry.py | the centroid and guard-ring check of built GDS |
 | kaot/tech | SKY130 layers, the design-rule values under the kit's rule names, and the laygo2 grids with via templates |
-| kaot/primitives | thick-oxide MOS (mos_) and 1-D common-centroid mirror (ccm_), each row with its own body tap, and the psub and nwell guard rings (ring_) |
-| kaot/chargepump | kaot_cp_sink, kaot_cp_source and their provisional sizes |
+| kaot/primitives | thick-oxide MOS (mos_) and 1-D common-centroid mirror (ccm_), each row with its own body tap, the psub and nwell guard rings (ring_) and the cap_mim_m3_1 array (mim_) |
+| kaot/chargepump | kaot_cp_sink, kaot_cp_source and the provisional sizes of every cell |
+| kaot/calibration | the test capacitor kaot_ctest |
 | signoff | the locked specification, the sign-off configuration and the pending list |
 | benches | ngspice decks |
 | doc | datasheets, the geometry check, the design review table and the CI budget, in reStructuredText |
