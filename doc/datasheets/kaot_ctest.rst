@@ -85,4 +85,4 @@ The crash is intermittent and lies in Magic's own DRC code (DBSrPaintArea called
 Not covered yet
 ---------------
 
-``make check-geometry`` fails kaot_ctest, because its geometry sidecar lists no subcell: the check examines only ccm\_, bin\_, xcp\_ and ring\_ subcells, and a cell with none of them cannot pass yet. The mismatch between units, the series resistance of the plates and any frequency dependence are not characterised, and the capacitance was not simulated inside the calibration bench.
+The mismatch between units, the series resistance of the plates and any frequency dependence are not characterised, and the capacitance was not simulated inside the calibration bench.
