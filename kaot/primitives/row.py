@@ -36,6 +36,14 @@ class Row:
     A gate of None leaves its slot without poly and cuts the diffusion there, so that the
     columns on either side sit on separate diffusion. Every net in order gets its bar track
     even in a row that does not use it, so rows of one array share their bar tracks.
+
+    The entries of columns and gates are bar keys. A key is written on the shapes and pins
+    as its entry in names, or as itself, so two keys can stand for pieces of one net. A
+    tuple in order puts its keys on one track, where their bars must lie apart.
+
+    A gate whose length is an odd number of grid steps cannot be centred on the grid. It
+    sits half a step left of its slot's centre, or with mirrored half a step towards the
+    middle of the row, so that the row is its own mirror image.
     """
 
     device: str
@@ -45,6 +53,8 @@ class Row:
     gates: list
     up: tuple = ()
     order: list = field(default_factory=list)
+    names: dict = field(default_factory=dict)
+    mirrored: bool = False
 
 
 def check_device(device, w, l, fingers):
@@ -131,7 +141,7 @@ def draw(row):
     nf = len(row.gates)
     if len(row.columns) != nf + 1:
         raise rules.RuleError(f"columns: {len(row.columns)} columns given for {nf} fingers")
-    if BODY in row.columns or BODY in row.gates or BODY in row.up:
+    if BODY in row.columns or BODY in row.gates or BODY in row.up or BODY in row.names.values():
         raise rules.RuleError(f"columns, gates: net {BODY} is the body tap's own")
     if None in row.columns:
         raise rules.RuleError("columns: every column needs a net")
@@ -146,21 +156,28 @@ def draw(row):
     pitch = finger_pitch(row.l)
     edge = EDGE_N if is_n else EDGE_P
 
-    nets = list(dict.fromkeys(list(row.order) + list(row.columns) + [net for net in row.gates if net]))
-    up_nets = [net for net in nets if net in row.up]
-    down_nets = [BODY] + [net for net in nets if net not in row.up]
+    tracks = _tracks(row)
+    up_tracks = [keys for keys in tracks if keys[0] in row.up]
+    down_tracks = [(BODY,)] + [keys for keys in tracks if keys[0] not in row.up]
+    up_nets = [key for keys in up_tracks for key in keys]
+    down_nets = [key for keys in down_tracks for key in keys]
+    shared = {key for keys in tracks if len(keys) > 1 for key in keys}
+
+    def name(key):
+        return row.names.get(key, key)
 
     # vertical stack: body tap and lower bars, diffusion, poly contacts, upper bars
-    tap_y0, tap_centre, y_d0, lower = _stack(row.device, len(down_nets))
-    bar_y = dict(zip(down_nets, lower))
+    tap_y0, tap_centre, y_d0, lower = _stack(row.device, len(down_tracks))
+    bar_y = {key: y for keys, y in zip(down_tracks, lower) for key in keys}
     y_d1 = y_d0 + row.w
     require(y_d1 - tap_centre <= latchup_rule(row.device).nm, "w", latchup_rule(row.device),
             f"w = {row.w} nm puts the far diffusion edge {y_d1 - tap_centre} nm from the body tap")
     y_pc = y_d1 + _gate_contact_rise(is_n)
     half = TRACK // 2
     first_up = -(-(y_pc + rules.ROW_BAR_CLEARANCE.nm - half) // TRACK) * TRACK + half
-    for k, net in enumerate(up_nets):
-        bar_y[net] = first_up + k * TRACK
+    for k, keys in enumerate(up_tracks):
+        for key in keys:
+            bar_y[key] = first_up + k * TRACK
     top = (bar_y[up_nets[-1]] + half) if up_nets else (y_pc + rules.LICON_SIZE.nm // 2 + edge)
     top = -(-top // TRACK) * TRACK
 
@@ -172,7 +189,12 @@ def draw(row):
     gate_x = [x0 + pitch // 2 + j * pitch for j in range(nf)]
     diff_x0 = snap(column_x[0] - (pitch - row.l) / 2, up=False)
     diff_x1 = snap(column_x[-1] + (pitch - row.l) / 2)
-    gate_x0 = [snap(x - row.l / 2, up=False) for x in gate_x]
+    middle = column_x[0] + column_x[-1]
+    gate_x0 = [snap(x - row.l / 2, up=row.mirrored and 2 * x < middle) for x in gate_x]
+    centred = [net for x, net in zip(gate_x, row.gates) if 2 * x == middle and net]
+    if row.mirrored and row.l % (2 * rules.GRID.nm) and centred:
+        raise rules.RuleError(f"l, gates: a gate {row.l} nm long on the middle of the row cannot be its own "
+                              "mirror image")
     width = -(-(diff_x1 + edge) // TRACK) * TRACK
 
     elements = {}
@@ -207,7 +229,8 @@ def draw(row):
             continue
         _rect(elements, f"polybar{k}", gate_x0[first], y_pc - bar, gate_x0[last] + row.l, y_pc + bar, "poly")
         reach = pc + rules.LI_LICON_ENCLOSE_END.nm
-        _rect(elements, f"gateli{k}", gate_x[first] - reach, y_pc - pc, gate_x[last] + reach, y_pc + pc, "li1", net)
+        _rect(elements, f"gateli{k}", gate_x[first] - reach, y_pc - pc, gate_x[last] + reach, y_pc + pc, "li1",
+              name(net))
     npc = pc + rules.MAGIC_NPC_GROWTH.nm
     _rect(elements, "npc", gate_x[0] - npc, y_pc - npc, gate_x[-1] + npc, y_pc + npc, "npc")
 
@@ -222,17 +245,17 @@ def draw(row):
     for i, (x, net) in enumerate(zip(column_x, row.columns)):
         for k, y in enumerate(licon_y):
             _rect(elements, f"licon{i}_{k}", x - pc, y - pc, x + pc, y + pc, "licon1")
-        _rect(elements, f"sdli{i}", x - pc, li_y0, x + pc, li_y1, "li1", net)
+        _rect(elements, f"sdli{i}", x - pc, li_y0, x + pc, li_y1, "li1", name(net))
         for k, y in enumerate(mcon_y):
             _rect(elements, f"sdmcon{i}_{k}", x - pc, y - pc, x + pc, y + pc, "mcon")
-        _column(elements, f"sd{i}", x, mcon_y[0] - cover, mcon_y[-1] + cover, bar_y[net], net)
+        _column(elements, f"sd{i}", x, mcon_y[0] - cover, mcon_y[-1] + cover, bar_y[net], name(net))
 
     # gate columns up or down to their bars
     for j, (x, net) in enumerate(zip(gate_x, row.gates)):
         if net is None:
             continue
         _rect(elements, f"gmcon{j}", x - pc, y_pc - pc, x + pc, y_pc + pc, "mcon")
-        _column(elements, f"g{j}", x, y_pc - cover, y_pc + cover, bar_y[net], net)
+        _column(elements, f"g{j}", x, y_pc - cover, y_pc + cover, bar_y[net], name(net))
 
     # body tap strip below the diffusion, joined to its bar where no column runs down
     _rect(elements, "tap", diff_x0, tap_y0, diff_x1, tap_y0 + TAP_HEIGHT, "tap", BODY)
@@ -254,8 +277,8 @@ def draw(row):
         _rect(elements, f"tapmcon{k}", x - pc, tap_centre - pc, x + pc, tap_centre + pc, "mcon")
         _column(elements, f"body{k}", x, tap_centre - cover, tap_centre + cover, bar_y[BODY], BODY)
 
-    # met2 bars, one a net
-    pins = {}
+    # met2 bars, one a key
+    pins, spans = {}, {}
     reach = rules.VIA_SIZE.nm // 2 + rules.MET2_VIA_ENCLOSE_END.nm
     for net in down_nets + up_nets:
         if net == BODY:
@@ -267,17 +290,42 @@ def draw(row):
             continue
         y = bar_y[net]
         # a gate between columns an odd number of tracks apart sits off the routing tracks, so its
-        # bar is drawn on to the next track to give routes from outside a place to land
+        # bar is drawn on to the next track to give routes from outside a place to land. A bar on
+        # a shared track keeps its length, because its neighbour on the track may lie there.
         high = max(xs)
-        if not any((x - half) % TRACK == 0 for x in xs):
+        if net not in shared and not any((x - half) % TRACK == 0 for x in xs):
             high = half + -(-(max(xs) - half) // TRACK) * TRACK
         xy = [[min(xs) - reach, y - WIDTH["met2"] // 2], [high + reach, y + WIDTH["met2"] // 2]]
-        _rect(elements, f"bar_{net}", *xy[0], *xy[1], "met2", net)
-        pins[net] = Pin(xy=xy, layer=["met2", "pin"], netname=net)
+        spans[net] = (xy[0][0], xy[1][0])
+        _rect(elements, f"bar_{net}", *xy[0], *xy[1], "met2", name(net))
+        pins[net] = Pin(xy=xy, layer=["met2", "pin"], netname=name(net))
         for k, x in enumerate(xs):
             v = rules.VIA_SIZE.nm // 2
             _rect(elements, f"via_{net}_{k}", x - v, y - v, x + v, y + v, "via")
+
+    for keys in tracks:
+        placed = sorted((spans[key], key) for key in keys if key in spans)
+        for ((_, right), left_key), ((left, _), right_key) in zip(placed, placed[1:]):
+            require(left - right >= rules.MET2_SPACE.nm, "order", rules.MET2_SPACE,
+                    f"bars {left_key} and {right_key} share a track {left - right} nm apart")
     return elements, pins, (width, top)
+
+
+def _tracks(row):
+    """the keys of every bar track, in the order of row.order and then of first use"""
+    tracks, seen = [], set()
+    for entry in list(row.order) + list(row.columns) + [key for key in row.gates if key]:
+        keys = tuple(entry) if isinstance(entry, (tuple, list)) else (entry,)
+        fresh = tuple(key for key in keys if key not in seen)
+        if len(fresh) != len(keys) and len(keys) > 1:
+            raise rules.RuleError(f"order: keys {list(keys)} of a shared track appear elsewhere in order")
+        if not fresh:
+            continue
+        if len({key in row.up for key in fresh}) > 1:
+            raise rules.RuleError(f"order, up: keys {list(fresh)} share a track but not a side of the row")
+        seen.update(fresh)
+        tracks.append(fresh)
+    return tracks
 
 
 def _gate_contact_rise(is_n):
