@@ -43,7 +43,7 @@ def labels_of(path):
 
 
 def flat_devices(spice):
-    """(model, drain, gate, source, body, fingers) of every device, with the subcircuit ports replaced by the top nets"""
+    """(model, drain, gate, source, body, fingers) of every device, on the nets of the top subcircuit"""
     subckts, body, name = {}, [], None
     for line in spice.splitlines():
         fields = line.split()

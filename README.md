@@ -38,9 +38,11 @@ These come with the machine image, not from a package registry. Debian serves ng
 | folder | content |
 |---|---|
 | kaot/geometry.py | the centroid and guard-ring check of built GDS |
+| kaot/symmetry.py | the check of a built cell against its mirror image about a vertical line, used by the latch's tests |
 | kaot/tech | SKY130 layers, the design-rule values under the kit's rule names, and the laygo2 grids with via templates |
-| kaot/primitives | thick-oxide MOS (mos_) and 1-D common-centroid mirror (ccm_), each row with its own body tap, and the psub and nwell guard rings (ring_) |
-| kaot/chargepump | kaot_cp_sink, kaot_cp_source and their provisional sizes |
+| kaot/primitives | thick-oxide MOS (mos_), 1-D common-centroid mirror (ccm_), binary-weighted array (bin_) and cross-coupled pair (xcp_), each row with its own body tap, and the psub and nwell guard rings (ring_) |
+| kaot/chargepump | kaot_cp_sink, kaot_cp_source and the provisional sizes of every cell |
+| kaot/comparator | kaot_comp_latch, the comparator's cross-coupled latch |
 | signoff | the locked specification, the sign-off configuration and the pending list |
 | benches | ngspice decks |
 | doc | datasheets, the geometry check, the design review table and the CI budget, in reStructuredText |
