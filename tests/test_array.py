@@ -98,9 +98,14 @@ def test_rows_of_different_width_refused():
             stack(rows, left=("S",))
 
 
-def test_net_on_both_sides_refused():
-    with pytest.raises(RuleError, match=r"^left, right: .*both sides"):
-        stack([cut_row()], left=("SA",), right=("SA",))
+def test_net_on_both_sides_gets_mirrored_columns():
+    row = cut_row()
+    elements, pins, _ = stack([row, row], left=("SA", "DA"), right=("SA", "DB"))
+    gates = [box(rect) for key, rect in elements.items() if key.startswith("r0_gate") and key[7:].isdigit()]
+    centre_twice = min(g[0] for g in gates) + max(g[2] for g in gates)
+    a, b = box(pins["SA"]), box(pins["SA.right"])
+    assert a[0] + b[2] == centre_twice and a[2] + b[0] == centre_twice and (a[1], a[3]) == (b[1], b[3])
+    assert pins["SA"].netname == pins["SA.right"].netname == "SA"
 
 
 def test_net_without_bar_refused():
