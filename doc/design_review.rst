@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan of KAOT architecture carries a fix for each of the findings R1 to R20 of Design review. R1 to R10 came from the first reading of the plan, R11 to R14 from the second, R15 to R19 from the third, and R20 was found later. The table gives each finding's failing case, its severity, the fix and the test or run that covers it today. The tests today are tests/test_mos.py, test_mirror.py, test_cascode.py (kaot_cp_sink and kaot_cp_source), test_ring.py, test_route.py, test_names.py, test_export.py, test_geometry.py, test_build.py and test_faults.py, and the CI run (``.ci/run``, which calls ``make test`` and with it the geometry check and the sign-off of kaot_cp_sink and kaot_cp_source). Where nothing covers a finding yet, the entry names the step of KAOT architecture, Order of work that brings its test.
+The plan of KAOT architecture carries a fix for each of the findings R1 to R20 of Design review. R1 to R10 came from the first reading of the plan, R11 to R14 from the second, R15 to R19 from the third, and R20 was found later. The table gives each finding's failing case, its severity, the fix and the test or run that covers it today. The tests are those of tests/ and the CI run (``.ci/run``, which calls ``make test`` and with it the geometry check and the sign-off of every cell listed in signoff/chargepump.toml). Where nothing covers a finding yet, the entry names the step of KAOT architecture, Order of work that brings its test.
 
 A finding is high where a row of the specification or the geometry check would fail whatever the design or pass a faulty one, medium where the verdicts hold but CI time, a budget term or a figure would be wrong, and low where only the planning is affected.
 
@@ -33,7 +33,7 @@ A finding is high where a row of the specification or the geometry check would f
      - An even 2-D array has no centre slot for a single-unit device, so a correct trim array fails the geometry check on every landing.
      - high
      - bin\_ is a 1-D row or an odd by odd array with bit 0 in the centre, and ccm\_ refuses ratios in which more than one device has an odd unit count.
-     - The refused ratios by tests/test_mirror.py (test_two_odd_devices_refused). The geometry check holds ccm\_ rows to a centre within one grid step and to mirror symmetry (tests/test_geometry.py, test_centroid_one_grid_step_off_fails and test_swapped_pair_fails), but the 5-bit bin\_ array through it: none yet, step 3 (binary-weighted array).
+     - The refused ratios by tests/test_mirror.py (test_two_odd_devices_refused) and tests/test_binary.py (test_other_than_one_odd_count_refused, test_even_or_bad_row_count_refused and test_centre_line_pairs_just_enough_and_one_short). The geometry check on the built 5-bit bin\_ array in one row and in three, five and seven rows, with every other size set of tests/cases/bin_size_grid.json (tests/test_binary.py, test_size_grid_builds_and_exports), and on a built array with bit 0 moved off its slot (test_built_array_with_bit0_off_centre_fails). Drawn cases in tests/test_geometry.py: test_binary_bit0_off_centre_fails, test_binary_bit0_outside_the_middle_row_fails, test_binary_with_two_rows_fails, test_binary_swapped_units_fail and test_binary_missing_dummy_fails.
    * - R5
      - The geometry check examined only the subcells that its sidecar named, so a missing, empty or stale sidecar passed with nothing checked.
      - high
@@ -73,7 +73,7 @@ A finding is high where a row of the specification or the geometry check would f
      - A one-row A B B A pair passes the centroid check, but the comparator's mirror about the tail axis maps A onto A instead of onto B.
      - high
      - xcp\_ is two rows, A B above B A, held to point symmetry about its centre, and the mirror about its vertical centre line must map A onto B.
-     - None yet. Step 2 (geometry check), step 3 (cross-coupled pair) and step 6 (offset_systematic on the extracted comparator).
+     - The geometry check on every built xcp\_ of tests/cases/xcp_size_grid.json (tests/test_xcp.py, test_size_grid_builds_exports_and_passes_both_checks) and on both pairs of kaot_comp_latch (tests/test_comp_latch.py, test_built_latch_passes_the_geometry_check). A one-row A B B A pattern fails (tests/test_geometry.py, test_pair_in_one_row_fails and test_pair_mirror_mapping_a_onto_a_fails). offset_systematic on the extracted comparator: none yet, step 6 (comparator).
    * - R13
      - A signed SPO error with only an upper limit passes a change that is 60% short, missing or of the wrong sign.
      - high
@@ -98,7 +98,7 @@ A finding is high where a row of the specification or the geometry check would f
      - The budget carried 0.4% for quantisation and 0.2% for the comparator, while one step of the search can reach 0.5% and the comparator term 0.26%.
      - medium
      - The budget is quantisation 0.5, VCTRL 0.3, drift 0.8, comparator and switches 0.26 and margin 0.14, and the integration time uses the 3-sigma offset plus 2 mV with the test capacitor at its high corner.
-     - None yet. Step 4 (printed budget) and step 7 (calib code against code_ideal).
+     - None yet. Step 4 (printed budget) and step 7 (calib code against code_ideal). Note that kaot_ctest is 12.2% above tt at the ss corner in ``make ctest-cap`` (the four units 12.8%, because the kit's sw_cap_mim_dw grows with sw_cap_mim_ca), not the 11.5% that the comparator term was figured with.
    * - R18
      - The op-amp's phase margin, good at the ends of the VCTRL range, falls to about 41 degrees where both input pairs conduct, around the 1.65 V of the calibration, and no DC row sees the ringing.
      - medium
