@@ -8,7 +8,7 @@ CONFIG := signoff/chargepump.toml
 timed = start=$$(date +%s); $(1); status=$$?; echo "stage $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 
 .PHONY: all test netlists layouts check-geometry signoff pytest pending env sink-dc sink-dc-flat sink-dc-short-cascode \
-	source-dc model-range clean
+	source-dc trim-dc model-range clean
 
 all: netlists layouts signoff
 
@@ -54,6 +54,11 @@ SHORT_CASCODE_FIGURES := iout_0p8_ua iout_1p65_ua iout_2p5_ua change_0p8_pct cha
 SOURCE_FIGURES := vdd_v vcasp_v iout_0p8_ua iout_1p65_ua iout_2p5_ua change_0p8_pct change_2p5_pct \
 	mirror_margin_2p5_v mirror_margin_1p65_v reference_margin_v cascode_margin_2p5_v \
 	rout_mohm rout_estimate_mohm compliance_v
+TRIM_CODES := $(shell seq -w 0 31)
+TRIM_FIGURES := vdd_v vbp_v vxb_v $(foreach code,$(TRIM_CODES),iout_c$(code)_na) \
+	$(foreach code,$(filter-out 00,$(TRIM_CODES)),step_c$(code)_na step_c$(code)_pct) \
+	margin_b0_v margin_b1_v margin_b2_v margin_b3_v margin_b4_v drop_b0_mv drop_b1_mv drop_b2_mv drop_b3_mv drop_b4_mv \
+	unit_vth_v mirror_vth_v unit_hand_na unit_ratio
 MODELS = $$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice
 
 # runs deck $(1) once per corner in $(BUILD)/$(2)/CORNER_TEMPERATURE, then prints figures $(3) by run.
@@ -90,6 +95,13 @@ sink-dc-short-cascode: env
 
 source-dc: env netlists
 	$(call dc_runs,benches/source_dc.sp,source-dc,$(SOURCE_FIGURES))
+
+# the deck keeps going past a failed let or alter and may still print every figure, so any error fails
+trim-dc: env netlists
+	$(call dc_runs,benches/trim_dc.sp,trim-dc,$(TRIM_FIGURES))
+	@for run in $(DC_RUNS); do \
+		! grep -q "^Error" $(BUILD)/trim-dc/$$run/run.out || { echo "ngspice reported an error in $(BUILD)/trim-dc/$$run/run.out"; exit 1; }; \
+	done
 
 # sizes at both edges of the model bins, as device:W:L in um, and whether ngspice finds a bin;
 # the limits in kaot/tech/rules.py come from this run

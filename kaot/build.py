@@ -5,10 +5,11 @@ from pathlib import Path
 
 from kaot.chargepump.sink import NAME as SINK, SIZES, Sink, load_sizes
 from kaot.chargepump.source import NAME as SOURCE, Source
+from kaot.chargepump.trim import NAME as TRIM, Trim
 from kaot.export import export
 from kaot.geometry import intents, sidecar_path, write_sidecar
 
-CELLS = {SINK: (Sink, "sink"), SOURCE: (Source, "source")}
+CELLS = {SINK: (Sink, "sink"), SOURCE: (Source, "source"), TRIM: (Trim, "trim")}
 
 
 def _cells(sizes_path):

@@ -7,7 +7,7 @@ from kaot.chargepump.sink import load_sizes
 
 
 @pytest.mark.parametrize("stage", ["netlists", "layouts"])
-@pytest.mark.parametrize("dropped", ["sink", "source"])
+@pytest.mark.parametrize("dropped", ["sink", "source", "trim"])
 def test_sizes_file_without_a_cell_is_refused(tmp_path, capsys, stage, dropped):
     sizes = load_sizes()
     del sizes[dropped]

@@ -104,6 +104,11 @@ MODEL_W_MIN = Rule("model bins", 420, "least width per finger with a model bin")
 MODEL_W_MAX = Rule("model bins", 1010000, "greatest width per finger with a model bin")
 MODEL_L_MAX = Rule("model bins", 20200, "greatest length with a model bin")
 
+# the kit's pfet_g5v0d10v5 model shows impact-ionisation current for L from about 1.5 um to 3 um,
+# switching on between 1.99 um and 2 um, so a pfet that carries current stays out of this band
+PFET_L_BAND_LOW = Rule("pfet impact ionisation", 1000, "greatest pfet length below the band")
+PFET_L_BAND_HIGH = Rule("pfet impact ionisation", 4000, "least pfet length above the band")
+
 
 def snap(nm, up=True):
     """round a length in nm to the manufacturing grid"""

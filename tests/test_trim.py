@@ -1,0 +1,283 @@
+import copy
+import json
+import re
+from pathlib import Path
+
+import klayout.db as kdb
+import pytest
+
+from kaot.chargepump.trim import BITS, NAME, PORTS, Trim, check_pfet_length, load_sizes
+from kaot.export import export
+from kaot.geometry import check_cell, intents, write_sidecar
+from kaot.primitives.row import latchup_rule, max_width
+from kaot.tech import rules
+from kaot.tech.layers import LABEL
+from kaot.tech.rules import RuleError
+from tests.test_mos import parse_devices
+
+CASES = Path(__file__).parent / "cases"
+GRID = json.loads((CASES / "trim_size_grid.json").read_text())
+PARTS = ("unit", "switch", "inverter_p", "inverter_n")
+DEVICE = {"unit": "pfet_g5v0d10v5", "switch": "pfet_g5v0d10v5", "inverter_p": "pfet_g5v0d10v5",
+          "inverter_n": "nfet_g5v0d10v5"}
+
+# a small drawing, so that a size accepted at its limit builds quickly
+SMALL = GRID["smallest"]
+
+
+def small():
+    return copy.deepcopy(SMALL)
+
+
+def instances(spice):
+    """nodes and subcircuit of every instance line of the top subcircuit"""
+    top = spice[spice.index(f".subckt {NAME} "):]
+    rows = [line.split() for line in top.splitlines() if line.startswith("X")]
+    return {fields[0]: (fields[1:-1], fields[-1]) for fields in rows}
+
+
+def subcircuit(spice, name):
+    body = spice[spice.index(f".subckt {name} "):spice.index(f".ends {name}")]
+    return body.splitlines()
+
+
+def labels(layout, cell):
+    found = {}
+    for index in layout.layer_indexes():
+        for shape in cell.shapes(index).each():
+            if shape.is_text():
+                info = layout.get_info(index)
+                found[shape.text_string] = (info.layer, info.datatype)
+    return found
+
+
+@pytest.fixture(scope="module")
+def committed_layout(tmp_path_factory):
+    cell = Trim()
+    design = cell.layout()
+    folder = tmp_path_factory.mktemp("trim")
+    gds = export(design, folder / f"{cell.name}.gds")
+    write_sidecar(gds, cell.name, intents(cell, design))
+    layout = kdb.Layout()
+    layout.read(str(gds))
+    return cell, folder, layout
+
+
+def test_ports():
+    cell = Trim()
+    assert cell.ports == PORTS == ("VDD", "VSS", "VBP", "TRIM4", "TRIM3", "TRIM2", "TRIM1", "TRIM0", "OUT")
+    assert f".subckt {NAME} {' '.join(PORTS)}\n" in cell.spice()
+
+
+def test_port_labels(committed_layout):
+    cell, _, layout = committed_layout
+    top = labels(layout, layout.cell(cell.name))
+    assert set(top) == set(PORTS)
+    assert top["VDD"] == top["VSS"] == LABEL["met1"]
+    assert top["VBP"] == LABEL["met3"]
+    for port in ("OUT",) + tuple(f"TRIM{k}" for k in range(BITS)):
+        assert top[port] == LABEL["met2"]
+
+
+def test_connectivity():
+    cell = Trim()
+    found = instances(cell.spice())
+    bits = [f"BIT{k}" for k in range(BITS)]
+    assert found["XARRAY"] == (bits + ["VBP", "VDD", "VDD"], cell.array.cellname)
+    for k in range(BITS):
+        assert found[f"XSW{k}"] == (["OUT", f"TRIMB{k}", f"BIT{k}", "VDD"], cell.switch.cellname)
+        assert found[f"XINVP{k}"] == ([f"TRIMB{k}", f"TRIM{k}", "VDD", "VDD"], cell.inverter_p.cellname)
+        assert found[f"XINVN{k}"] == ([f"TRIMB{k}", f"TRIM{k}", "VSS", "VSS"], cell.inverter_n.cellname)
+    assert len(found) == 1 + 3 * BITS
+
+    # inside the array every bit's device has drain D<k>, gate G (VBP above) and source S (VDD)
+    lines = subcircuit(cell.spice(), cell.array.cellname)
+    assert lines[0].split()[2:] == [f"D{k}" for k in range(BITS)] + ["G", "S", "B"]
+    unit = committed()["unit"]
+    for k in range(BITS):
+        device = next(line for line in lines if line.startswith(f"XM{k} "))
+        assert device.split()[1:5] == [f"D{k}", "G", "S", "B"]
+        assert f"mult={2 ** k * unit['unit_fingers']} " in device + " "
+
+
+def committed():
+    return load_sizes()["trim"]
+
+
+def test_switch_and_inverter_terminals():
+    cell = Trim()
+    for primitive, device in ((cell.switch, "pfet_g5v0d10v5"), (cell.inverter_p, "pfet_g5v0d10v5"),
+                              (cell.inverter_n, "nfet_g5v0d10v5")):
+        lines = subcircuit(cell.spice(), primitive.cellname)
+        assert lines[0].split()[2:] == ["D", "G", "S", "B"]
+        assert [line.split()[1:6] for line in lines[1:]] == [["D", "G", "S", "B", f"sky130_fd_pr__{device}"]]
+
+
+def test_committed_sizes_keep_pfets_out_of_the_band():
+    sizes = committed()
+    for part in ("unit", "switch", "inverter_p"):
+        length = sizes[part]["l"]
+        assert length <= rules.PFET_L_BAND_LOW.nm or length >= rules.PFET_L_BAND_HIGH.nm, part
+
+
+def test_committed_geometry(committed_layout):
+    cell, folder, _ = committed_layout
+    assert check_cell(folder, cell.name)[0] == []
+
+
+def expected_devices(sizes):
+    unit = sizes["unit"]
+    w, l = unit["w"] / 1000, unit["l"] / 1000
+    array = Trim(sizes).array
+    found = [("pfet_g5v0d10v5", w, l, 2 ** k * unit["unit_fingers"]) for k in range(BITS)]
+    spares = sum(row.count(None) for row in (array.units()[1:-1] if unit["rows"] > 1 else array.units()))
+    found.append(("pfet_g5v0d10v5", w, l, spares * unit["unit_fingers"]))
+    if unit["rows"] > 1:
+        found.append(("pfet_g5v0d10v5", w, l, 2 * len(array.units()[0]) * unit["unit_fingers"]))
+    names = []
+    for part in ("switch", "inverter_p", "inverter_n"):
+        size = sizes[part]
+        entry = (DEVICE[part], size["w"] / 1000, size["l"] / 1000, size["fingers"])
+        if entry not in names:
+            names.append(entry)
+    return found + names
+
+
+@pytest.mark.parametrize("case", sorted(GRID))
+def test_size_grid_builds(case, tmp_path):
+    sizes = GRID[case]
+    cell = Trim(sizes)
+    design = cell.layout()
+    gds = export(design, tmp_path / f"{cell.name}.gds")
+    write_sidecar(gds, cell.name, intents(cell, design))
+    assert check_cell(tmp_path, cell.name)[0] == []
+    layout = kdb.Layout()
+    layout.read(str(gds))
+    assert [top.name for top in layout.top_cells()] == [cell.name]
+    assert set(labels(layout, layout.cell(cell.name))) == set(PORTS)
+    assert parse_devices(cell.spice()) == expected_devices(sizes)
+
+
+def test_size_grid_spans_the_legal_range():
+    assert len(GRID) >= 20
+    for part in PARTS:
+        sizes = [case[part] for case in GRID.values()]
+        assert min(size["w"] for size in sizes) == rules.MODEL_W_MIN.nm, part
+        assert max(size["w"] for size in sizes) == max_width(DEVICE[part]), part
+        assert min(size["l"] for size in sizes) == rules.GATE_LENGTH_MV.nm, part
+        assert any(size["l"] % (2 * rules.GRID.nm) for size in sizes), part
+    for part in ("unit", "switch", "inverter_p"):
+        lengths = {case[part]["l"] for case in GRID.values()}
+        assert {rules.PFET_L_BAND_LOW.nm, rules.PFET_L_BAND_HIGH.nm} <= lengths, part
+    assert max(case["unit"]["l"] for case in GRID.values()) == rules.MODEL_L_MAX.nm
+    assert any(rules.PFET_L_BAND_LOW.nm < case["inverter_n"]["l"] < rules.PFET_L_BAND_HIGH.nm
+               for case in GRID.values())
+    units = [case["unit"] for case in GRID.values()]
+    assert {unit["rows"] for unit in units} >= {1, 3, 5, 7, 9, 11, 13}
+    assert {unit["unit_fingers"] for unit in units} >= {2, 4, 6}
+    assert {unit["dummies"] for unit in units} >= {1, 2, 3}
+    for part in ("switch", "inverter_p", "inverter_n"):
+        assert {case[part]["fingers"] for case in GRID.values()} >= {1, 2, 20}, part
+
+
+@pytest.mark.parametrize("part", ["unit", "switch", "inverter_p"])
+@pytest.mark.parametrize("length", [rules.PFET_L_BAND_LOW.nm + rules.GRID.nm, 2000,
+                                    rules.PFET_L_BAND_HIGH.nm - rules.GRID.nm])
+def test_pfet_length_in_the_band_refused(part, length):
+    sizes = small()
+    sizes[part]["l"] = length
+    with pytest.raises(RuleError, match=rf"^{part}\.l: l = {length} nm .*pfet impact ionisation"):
+        Trim(sizes)
+
+
+@pytest.mark.parametrize("part", ["unit", "switch", "inverter_p"])
+@pytest.mark.parametrize("length", [rules.PFET_L_BAND_LOW.nm, rules.PFET_L_BAND_HIGH.nm])
+def test_pfet_length_at_the_band_edges_accepted(part, length):
+    sizes = small()
+    sizes[part]["l"] = length
+    Trim(sizes)
+
+
+def test_band_applies_to_pfets_only():
+    sizes = small()
+    sizes["inverter_n"]["l"] = 2000
+    Trim(sizes)
+    with pytest.raises(RuleError, match=r"^x\.l: "):
+        check_pfet_length("x.l", 1005)
+    check_pfet_length("x.l", 995)
+
+
+@pytest.mark.parametrize("part", PARTS)
+def test_length_limits(part):
+    sizes = small()
+    sizes[part]["l"] = rules.GATE_LENGTH_MV.nm - rules.GRID.nm
+    with pytest.raises(RuleError, match=rf"^{part}\.l: .*poly\.13"):
+        Trim(sizes)
+    sizes[part]["l"] = rules.MODEL_L_MAX.nm + rules.GRID.nm
+    with pytest.raises(RuleError, match=rf"^{part}\.l: .*model bins"):
+        Trim(sizes)
+
+
+@pytest.mark.parametrize("part", PARTS)
+def test_width_limits(part):
+    sizes = small()
+    sizes[part]["w"] = rules.MODEL_W_MIN.nm - rules.GRID.nm
+    with pytest.raises(RuleError, match=rf"^{part}\.w: .*model bins"):
+        Trim(sizes)
+    bound = max_width(DEVICE[part])
+    sizes[part]["w"] = bound + rules.GRID.nm
+    with pytest.raises(RuleError, match=rf"^{part}\.w: .*{re.escape(latchup_rule(DEVICE[part]).name)}"):
+        Trim(sizes)
+    sizes[part]["w"] = bound
+    Trim(sizes)
+
+
+def test_off_grid_size_refused():
+    sizes = small()
+    sizes["switch"]["w"] = 1002
+    with pytest.raises(RuleError, match=r"^switch\.w, l: .*x\.1b"):
+        Trim(sizes)
+
+
+@pytest.mark.parametrize("part", ["switch", "inverter_p", "inverter_n"])
+def test_no_fingers_refused(part):
+    sizes = small()
+    sizes[part]["fingers"] = 0
+    with pytest.raises(RuleError, match=rf"^{part}\.fingers: "):
+        Trim(sizes)
+    sizes[part]["fingers"] = 1
+    Trim(sizes)
+
+
+@pytest.mark.parametrize("key, refused, accepted", [("unit_fingers", 3, 2), ("unit_fingers", 5, 4),
+                                                    ("rows", 2, 3), ("rows", 0, 1), ("dummies", 0, 1)])
+def test_unit_shape_refused(key, refused, accepted):
+    sizes = small()
+    sizes["unit"][key] = refused
+    with pytest.raises(RuleError, match=rf"^unit\.{key}: "):
+        Trim(sizes)
+    sizes["unit"][key] = accepted
+    Trim(sizes)
+
+
+@pytest.mark.parametrize("part", PARTS)
+def test_sizes_missing_a_part_refused(part):
+    sizes = small()
+    del sizes[part]
+    with pytest.raises(RuleError, match=rf"^sizes: {NAME} needs {part} "):
+        Trim(sizes)
+
+
+@pytest.mark.parametrize("part, key", [("unit", "rows"), ("switch", "fingers"), ("inverter_n", "l")])
+def test_sizes_missing_a_key_refused(part, key):
+    sizes = small()
+    del sizes[part][key]
+    with pytest.raises(RuleError, match=rf"^sizes: {NAME} needs {part} "):
+        Trim(sizes)
+
+
+def test_garbled_part_refused():
+    sizes = small()
+    sizes["switch"] = [420, 500, 1]
+    with pytest.raises(RuleError, match=rf"^sizes: {NAME} needs switch "):
+        Trim(sizes)

@@ -1,0 +1,90 @@
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+RUN = "tt_27"
+FIGURE = re.compile(r"^(\w+) = (-?[0-9.]+e[-+][0-9]+)$", re.M)
+
+# the probes of the bench need kit devices at the names of the real cells; their currents are not read
+SOURCE = """* stand-in for kaot_cp_source: VBP and the XB node from ideal sources
+.subckt kaot_cp_source IREF VCASP OUT VDD
+vreference VDD IREF 1.2
+vxb xb 0 2.9
+xmirror xb IREF VDD VDD stand_in_mirror
+.ends kaot_cp_source
+.subckt stand_in_mirror XB G S B
+xm1 XB G S B sky130_fd_pr__pfet_g5v0d10v5 W=14 L=4 mult=8 m=8
+.ends stand_in_mirror
+"""
+
+TRIM = """* stand-in for kaot_cp_trim: one ideal current a bit, on while its TRIM input is high
+.subckt kaot_cp_trim VDD VSS VBP TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 OUT
+{sources}
+xarray VSS VSS VSS VSS VSS VBP VDD VDD stand_in_array
+.ends kaot_cp_trim
+.subckt stand_in_array D0 D1 D2 D3 D4 G S B
+xm0 D0 G S B sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 mult=2 m=2
+xm1 D1 G S B sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 mult=4 m=4
+xm2 D2 G S B sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 mult=8 m=8
+xm3 D3 G S B sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 mult=16 m=16
+xm4 D4 G S B sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 mult=32 m=32
+.ends stand_in_array
+"""
+
+
+def stand_in_trim(weights_na):
+    lines = [f"b{k} VDD OUT i = {weight}n * (v(TRIM{k}) > v(VDD) / 2 ? 1 : 0)" for k, weight in enumerate(weights_na)]
+    # each bit's drain k + 1 mV above OUT, for the switch drops
+    lines += [f"vbit{k} BIT{k} OUT {k + 1}m" for k in range(len(weights_na))]
+    return TRIM.format(sources="\n".join(lines))
+
+
+def run_bench(build, source=SOURCE, trim=None):
+    netlist = build / "netlist"
+    netlist.mkdir(parents=True, exist_ok=True)
+    for name, text in (("kaot_cp_source", source), ("kaot_cp_trim", trim)):
+        if text is not None:
+            (netlist / f"{name}.spice").write_text(text)
+    result = subprocess.run(["make", "-s", "-o", "netlists", "trim-dc", f"BUILD={build}", f"DC_RUNS={RUN}"],
+                            cwd=ROOT, env=dict(os.environ), capture_output=True, text=True, timeout=300)
+    out = build / "trim-dc" / RUN / "run.out"
+    figures = {name: float(value) for name, value in FIGURE.findall(out.read_text())} if out.exists() else {}
+    return result, figures
+
+
+def current(code, weights_na):
+    return sum(weight for k, weight in enumerate(weights_na) if code >> k & 1)
+
+
+@pytest.mark.parametrize("weights_na", [[7, 19, 41, 83, 140], [140, 83, 41, 19, 7]])
+def test_every_code_and_step(tmp_path, weights_na):
+    # unequal weights in either order catch a swapped bit, and falling steps a lost sign
+    result, figures = run_bench(tmp_path, trim=stand_in_trim(weights_na))
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert figures["vxb_v"] == pytest.approx(2.9)
+    assert figures["vbp_v"] == pytest.approx(figures["vdd_v"] - 1.2)
+    for code in range(32):
+        assert figures[f"iout_c{code:02d}_na"] == pytest.approx(current(code, weights_na), abs=1e-3), code
+    for code in range(1, 32):
+        step = current(code, weights_na) - current(code - 1, weights_na)
+        assert figures[f"step_c{code:02d}_na"] == pytest.approx(step, abs=1e-3), code
+        assert figures[f"step_c{code:02d}_pct"] == pytest.approx(100 * step / 20e3, abs=1e-7), code
+    assert figures["step_c16_na"] < 0
+    for k in range(5):
+        assert figures[f"drop_b{k}_mv"] == pytest.approx(k + 1, abs=1e-6), k
+
+
+def test_missing_trim_netlist_fails(tmp_path):
+    result, figures = run_bench(tmp_path)
+    assert result.returncode != 0
+    assert "iout_c00_na" not in figures
+
+
+def test_garbled_trim_netlist_fails(tmp_path):
+    garbled = stand_in_trim([7, 19, 41, 83, 140]).replace("b3 VDD OUT i = 83n", "b3 VDD OUT i = 83n +")
+    result, _ = run_bench(tmp_path, trim=garbled)
+    assert result.returncode != 0
