@@ -37,3 +37,5 @@ The DC runs of kaot_cp_sink (``make sink-dc``, ``make sink-dc-flat`` and ``make 
 The DC runs of kaot_cp_source (``make source-dc``) are not part of CI either. It makes seven runs of about 9 s each (8.7 s at tt 27 C and 8.8 s at ss 85 C, each timed alone) and took 64 s in all, netlists included, on the development machine (commit 7be4618).
 
 ``make model-range`` is not part of CI either. It makes twelve runs and took 105 s on the sources of commit 0dd8074.
+
+kaot_cp_trim is not in the timings above, which predate it. On the development machine it adds 2.9 s to the layouts stage, and a scratch sign-off of the cell alone (``signoff run build/trim.toml --only drc,lvs,pex`` on commit 582aca5) took 11 s of DRC, 3 s of LVS and 3 s of extraction. tests/test_trim.py and tests/test_trim_bench.py add 74 tests, which took 98 s and 135 s in two runs on a shared machine. In the second run the grid of 22 size sets took 93 s and the four runs of ``make trim-dc`` on stand-in netlists 22 s. The DC runs of kaot_cp_trim (``make trim-dc``) are not part of CI. They make seven runs of about 9 s each and took 63 s in all, netlists included, on commit 582aca5.

@@ -52,8 +52,13 @@ def labels(layout, cell):
 
 
 @pytest.fixture(scope="module")
-def committed_layout(tmp_path_factory):
-    cell = Trim()
+def committed_cell():
+    return Trim()
+
+
+@pytest.fixture(scope="module")
+def committed_layout(committed_cell, tmp_path_factory):
+    cell = committed_cell
     design = cell.layout()
     folder = tmp_path_factory.mktemp("trim")
     gds = export(design, folder / f"{cell.name}.gds")
@@ -63,8 +68,8 @@ def committed_layout(tmp_path_factory):
     return cell, folder, layout
 
 
-def test_ports():
-    cell = Trim()
+def test_ports(committed_cell):
+    cell = committed_cell
     assert cell.ports == PORTS == ("VDD", "VSS", "VBP", "TRIM4", "TRIM3", "TRIM2", "TRIM1", "TRIM0", "OUT")
     assert f".subckt {NAME} {' '.join(PORTS)}\n" in cell.spice()
 
@@ -79,8 +84,8 @@ def test_port_labels(committed_layout):
         assert top[port] == LABEL["met2"]
 
 
-def test_connectivity():
-    cell = Trim()
+def test_connectivity(committed_cell):
+    cell = committed_cell
     found = instances(cell.spice())
     bits = [f"BIT{k}" for k in range(BITS)]
     assert found["XARRAY"] == (bits + ["VBP", "VDD", "VDD"], cell.array.cellname)
@@ -104,8 +109,8 @@ def committed():
     return load_sizes()["trim"]
 
 
-def test_switch_and_inverter_terminals():
-    cell = Trim()
+def test_switch_and_inverter_terminals(committed_cell):
+    cell = committed_cell
     for primitive, device in ((cell.switch, "pfet_g5v0d10v5"), (cell.inverter_p, "pfet_g5v0d10v5"),
                               (cell.inverter_n, "nfet_g5v0d10v5")):
         lines = subcircuit(cell.spice(), primitive.cellname)
@@ -125,10 +130,11 @@ def test_committed_geometry(committed_layout):
     assert check_cell(folder, cell.name)[0] == []
 
 
-def expected_devices(sizes):
+def expected_devices(cell):
+    sizes = cell.sizes
     unit = sizes["unit"]
     w, l = unit["w"] / 1000, unit["l"] / 1000
-    array = Trim(sizes).array
+    array = cell.array
     found = [("pfet_g5v0d10v5", w, l, 2 ** k * unit["unit_fingers"]) for k in range(BITS)]
     spares = sum(row.count(None) for row in (array.units()[1:-1] if unit["rows"] > 1 else array.units()))
     found.append(("pfet_g5v0d10v5", w, l, spares * unit["unit_fingers"]))
@@ -155,7 +161,7 @@ def test_size_grid_builds(case, tmp_path):
     layout.read(str(gds))
     assert [top.name for top in layout.top_cells()] == [cell.name]
     assert set(labels(layout, layout.cell(cell.name))) == set(PORTS)
-    assert parse_devices(cell.spice()) == expected_devices(sizes)
+    assert parse_devices(cell.spice()) == expected_devices(cell)
 
 
 def test_size_grid_spans_the_legal_range():
