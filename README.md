@@ -14,6 +14,7 @@ KAOT is a Python layout library for SKY130 thick-oxide analog design. Its primit
 | `make sink-dc-flat` | the same runs on a flat netlist written by hand, the second calculation of the sink's DC figures |
 | `make sink-dc-short-cascode` | the sink's output current with 0.5 um cascodes, the reason for their 1 um length |
 | `make source-dc` | the DC runs of kaot_cp_source at the same seven runs, each at its corner's VDD (3.3 V at tt, 3.0 V at ss, sf and fs, 3.6 V at ff), one build folder each (see the kaot_cp_source datasheet) |
+| `make trim-dc` | the output current of kaot_cp_trim at all 32 codes on the bias of kaot_cp_source, at the same seven runs (see the kaot_cp_trim datasheet) |
 | `make model-range` | one run at each edge of the kit's model bins for both thick-oxide devices, the source of the width and length limits in kaot/tech/rules.py |
 
 The corners keep the kit's names. Note that in this kit's model files the fs section is slow N and fast P for nfet_g5v0d10v5 and pfet_g5v0d10v5, the opposite of its header comment.
