@@ -90,7 +90,7 @@ class Trim:
     drain, and a pfet switch passes it on to OUT. An inverter drives each switch gate from its
     TRIM input, so that a high TRIM turns the switch on. The pfets share one nwell ring and
     the inverter nfets sit in a psub ring of their own, and each ring with its devices is a
-    subcell, so that every ring guards exactly the devices of its own cell.
+    subcell, so that each ring guards the devices of its own cell.
     """
 
     name = NAME
