@@ -293,7 +293,7 @@ def _rect(design, layer, x0, y0, x1, y1, net=None):
 def _drain_link(design, column, source):
     """a bit's met3 drain column to its switch's source bar: a met2 run, a via2 and a met3 jog
 
-    The array's right columns sit half a grid step off the tracks for a unit length of an odd
+    The array's right columns sit one grid step off the tracks for a unit length of an odd
     number of grid steps, so this link is drawn in nm and not on a routing grid.
     """
     (cx0, cy0), (cx1, cy1) = np.sort(np.asarray(column.xy), axis=0)
