@@ -121,6 +121,10 @@ MODEL_L_MAX = Rule("model bins", 20200, "greatest length with a model bin")
 # width and length range of one cap_mim_m3_1 unit in the kit's Magic device parameters (wmin, lmin, wmax, lmax)
 MIM_SIZE_MIN = Rule("cap_mim_m3_1 range", 2000, "least width and length of a MIM unit")
 MIM_SIZE_MAX = Rule("cap_mim_m3_1 range", 30000, "greatest width and length of a MIM unit")
+# the kit's pfet_g5v0d10v5 model shows impact-ionisation current for L from about 1.5 um to 3 um,
+# switching on between 1.99 um and 2 um, so a pfet that carries current stays out of this band
+PFET_L_BAND_LOW = Rule("pfet impact ionisation", 1000, "greatest pfet length below the band")
+PFET_L_BAND_HIGH = Rule("pfet impact ionisation", 4000, "least pfet length above the band")
 
 
 def snap(nm, up=True):

@@ -14,6 +14,7 @@ KAOT is a Python layout library for SKY130 thick-oxide analog design. Its primit
 | `make sink-dc-flat` | the same runs on a flat netlist written by hand, the second calculation of the sink's DC figures |
 | `make sink-dc-short-cascode` | the sink's output current with 0.5 um cascodes, the reason for their 1 um length |
 | `make source-dc` | the DC runs of kaot_cp_source at the same seven runs, each at its corner's VDD (3.3 V at tt, 3.0 V at ss, sf and fs, 3.6 V at ff), one build folder each (see the kaot_cp_source datasheet) |
+| `make trim-dc` | the output current of kaot_cp_trim at all 32 codes on the bias of kaot_cp_source, at the same seven runs (see the kaot_cp_trim datasheet) |
 | `make ctest-extract` | builds the netlists and layouts and writes the extracted netlist of kaot_ctest to build/extracted with `signoff extract` |
 | `make ctest-cap` | the capacitance of kaot_ctest from that netlist (or CTEST_NETLIST) at the same seven runs, one build folder each (see the kaot_ctest datasheet) |
 | `make model-range` | one run at each edge of the kit's model bins for both thick-oxide devices, the source of the width and length limits in kaot/tech/rules.py |
