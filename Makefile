@@ -61,10 +61,14 @@ TRIM_FIGURES := vdd_v vbp_v vxb_v $(foreach code,$(TRIM_CODES),iout_c$(code)_na)
 	unit_vth_v mirror_vth_v unit_hand_na unit_ratio
 MODELS = $$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice
 
+# lines by which ngspice reports a failed deck, which it still ends with exit status 0
+SPICE_ERRORS := ^ *((Error|ERROR|Fatal|FATAL)\b|error:)|aborted|interrupted due to error|Undefined parameter|Unable to open|Too (few|many) parameters
+
 # runs deck $(1) once per corner in $(BUILD)/$(2)/CORNER_TEMPERATURE, then prints figures $(3) by run.
 # Each run's conditions.spice holds the models, the temperature and the parameter vdd of its corner,
 # which a deck without a supply leaves unused.
-# a failed run or a missing or non-numeric figure stops make, because ngspice exits 0 when a measure fails
+# a failed run, an error line or a missing or non-numeric figure stops make, because ngspice exits 0
+# when a measure or a deck fails
 define dc_runs
 @for run in $(DC_RUNS); do \
 	folder=$(BUILD)/$(2)/$$run; mkdir -p $$folder; \
@@ -72,6 +76,7 @@ define dc_runs
 	test -n "$$vdd" || { echo "no supply for the corner of run $$run in CORNER_VDD"; exit 1; }; \
 	printf '.lib %s %s\n.temp %s\n.param vdd=%s\n' "$(MODELS)" $${run%_*} $${run#*_} $$vdd > $$folder/conditions.spice; \
 	(cd $$folder && ngspice -b $(CURDIR)/$(1) > run.out 2>&1) || { echo "ngspice failed, see $$folder/run.out"; exit 1; }; \
+	if grep -Eq '$(SPICE_ERRORS)' $$folder/run.out; then echo "ngspice reported an error in $$folder/run.out"; exit 1; fi; \
 	for figure in $(3); do \
 		grep -Eq "^$$figure *= +-?[0-9.]+e[-+][0-9]+$$" $$folder/run.out || { echo "$$figure missing from $$folder/run.out"; exit 1; }; \
 	done; \
@@ -99,9 +104,6 @@ source-dc: env netlists
 # the deck keeps going past a failed let or alter and may still print every figure, so any error fails
 trim-dc: env netlists
 	$(call dc_runs,benches/trim_dc.sp,trim-dc,$(TRIM_FIGURES))
-	@for run in $(DC_RUNS); do \
-		! grep -q "^Error" $(BUILD)/trim-dc/$$run/run.out || { echo "ngspice reported an error in $(BUILD)/trim-dc/$$run/run.out"; exit 1; }; \
-	done
 
 # sizes at both edges of the model bins, as device:W:L in um, and whether ngspice finds a bin;
 # the limits in kaot/tech/rules.py come from this run
@@ -133,7 +135,6 @@ CAP_RUNS := $(DC_RUNS)
 CAP_SECTIONS := tt:tt ss:hh ff:ll sf:sf fs:fs
 CTEST_NETLIST := $(BUILD)/extracted/kaot_ctest.spice
 CTEST_FIGURES := c_top_pf c_top_bot_pf c_top_sub_ff c_bot_sub_ff
-SPICE_ERRORS := ^ *((Error|ERROR|Fatal|FATAL)\b|error:)|aborted|interrupted due to error|Undefined parameter|Unable to open|Too (few|many) parameters
 
 ctest-extract: env netlists layouts
 	@signoff extract $(CONFIG) kaot_ctest

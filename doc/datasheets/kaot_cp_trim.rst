@@ -130,7 +130,7 @@ Targets not met
 Layout
 ------
 
-The cell is built by kaot/chargepump/trim.py. It holds two subcells, one for each ring, because the geometry check requires every device of a cell that places a ring to lie inside that ring's hole. The nwell subcell holds the nwell ring (ring\_), the bin\_ array, the five switches and the five inverter pfets. The psub subcell holds the psub ring and the five inverter nfets. Both are named after the cell and a hash of the sizes.
+The cell is built by kaot/chargepump/trim.py. It holds two subcells, each one ring with the devices that it guards. The nwell subcell holds the nwell ring (ring\_), the bin\_ array, the five switches and the five inverter pfets. The psub subcell holds the psub ring and the five inverter nfets. Both are named after the cell and a hash of the sizes.
 
 Inside the nwell ring the array lies at the bottom left with its B, S and G columns on the left and its drain columns D0 to D4 on the right. The switches stand in a column to the right of the drain columns, one bit a slice from bit 0 at the bottom, each with its inverter pfet to its right. Each switch's source bar runs left on met2 to its bit's drain column and joins it through a via2 and a met3 jog. The slices are placed so that no switch's source bar lies on a track that a higher bit's drain joins use. The switch drains are joined by a met3 column (OUT) to the right of the switches, and each switch gate meets its inverter's output through a met1 link between the two. The array's source and body bars of every row run to the ring's left side, and the switch and inverter bodies and the inverter sources to its right side. The psub ring stands four tracks to the right of the nwell ring, and each inverter's input and output run straight across both rings on met2, with the nfet placed so that its drain and gate bars share tracks with those of its pfet. VDD and VSS are labelled on the rings' met1, VBP on the array's met3 gate column, OUT on switch 0's drain bar and TRIM0 to TRIM4 on the nfet gate bars.
 
