@@ -474,32 +474,33 @@ def _compare(rows, intended):
     return findings
 
 
-def check_mirror(layout, top, cell, entry):
-    """findings for a ccm_ array against its sidecar entry"""
+def _mirrored(layout, cell, entry):
+    """traced rows and centre of a ccm_ or bin_ array, and the findings common to both"""
     if entry is None:
-        return [NO_ENTRY]
+        return None, None, [NO_ENTRY]
     rows, findings = _traced_common(layout, cell, entry)
     if findings:
-        return findings
+        return None, None, findings
     centre = _centre(rows)
-    return _ends(rows) + _centroids(rows, centre) + _mirror(rows, centre) + _compare(rows, entry["rows"])
+    return rows, centre, _ends(rows) + _centroids(rows, centre) + _mirror(rows, centre)
+
+
+def check_mirror(layout, top, cell, entry):
+    """findings for a ccm_ array against its sidecar entry"""
+    rows, centre, findings = _mirrored(layout, cell, entry)
+    return findings if rows is None else findings + _compare(rows, entry["rows"])
 
 
 def check_binary(layout, top, cell, entry):
     """findings for a bin_ array: a ccm_ array whose bit 0 takes the centre slot of an odd row count"""
-    if entry is None:
-        return [NO_ENTRY]
-    rows, findings = _traced_common(layout, cell, entry)
-    if findings:
+    rows, centre, findings = _mirrored(layout, cell, entry)
+    if rows is None:
         return findings
-    centre = _centre(rows)
-    odd = len(rows) % 2 == 1
-    if not odd:
+    if len(rows) % 2:
+        findings += _centre_slot(rows, centre, entry["centre"])
+    else:
         findings.append(f"{_count(len(rows), 'row')} traced, but a bin_ array needs an odd number, "
                         "so that bit 0 has a centre slot")
-    findings += _ends(rows) + _centroids(rows, centre) + _mirror(rows, centre)
-    if odd:
-        findings += _centre_slot(rows, centre, entry["centre"])
     return findings + _compare(rows, entry["rows"])
 
 

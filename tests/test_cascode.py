@@ -3,7 +3,6 @@ import json
 import re
 from pathlib import Path
 
-import klayout.db as kdb
 import pytest
 
 from kaot.chargepump.cascode import load_sizes
@@ -15,41 +14,13 @@ from kaot.primitives.row import latchup_rule, max_width
 from kaot.tech import rules
 from kaot.tech.layers import DRAWING, LABEL
 from kaot.tech.rules import RuleError
+from tests.gds import flat, labels_of, layers_of, read
 from tests.test_mos import parse_devices
 
 CELLS = [Sink, Source]
 CASES = Path(__file__).parent / "cases"
 GRIDS = {cell: json.loads((CASES / f"{cell.sizes_key}_size_grid.json").read_text()) for cell in CELLS}
 OTHER_DEVICE = {"nfet_g5v0d10v5": "pfet_g5v0d10v5", "pfet_g5v0d10v5": "nfet_g5v0d10v5"}
-
-
-def read(path):
-    layout = kdb.Layout()
-    layout.read(str(path))
-    return layout
-
-
-def layers_of(layout, cell):
-    return {(layout.get_info(i).layer, layout.get_info(i).datatype)
-            for i in layout.layer_indexes() if not cell.shapes(i).is_empty()}
-
-
-def labels_of(layout, cell):
-    found = {}
-    for i in layout.layer_indexes():
-        for shape in cell.shapes(i).each():
-            if shape.is_text():
-                info = layout.get_info(i)
-                found[shape.text_string] = (info.layer, info.datatype)
-    return found
-
-
-def flat(layout, cell, layer):
-    """the merged shapes of one drawing layer in the cell and everything below it"""
-    index = layout.find_layer(*DRAWING[layer])
-    if index is None:
-        return kdb.Region()
-    return kdb.Region(cell.begin_shapes_rec(index)).merged()
 
 
 def assert_wells(layout, cell_class):

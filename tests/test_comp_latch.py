@@ -14,6 +14,7 @@ from kaot.geometry import check_cell, intents, write_sidecar
 from kaot.symmetry import check_symmetry
 from kaot.tech.layers import DRAWING, LABEL
 from kaot.tech.rules import RuleError
+from tests.gds import labels_of, read
 from tests.test_mos import parse_devices
 
 CASES = Path(__file__).parent / "cases"
@@ -29,17 +30,9 @@ def write(latch, folder):
     return path
 
 
-def labels_of(path):
-    layout = kdb.Layout()
-    layout.read(str(path))
-    top = layout.cell(NAME)
-    found = {}
-    for index in layout.layer_indexes():
-        for shape in top.shapes(index).each():
-            if shape.is_text():
-                info = layout.get_info(index)
-                found[shape.text_string] = (info.layer, info.datatype)
-    return found
+def port_labels(path):
+    layout = read(path)
+    return labels_of(layout, layout.cell(NAME))
 
 
 def flat_devices(spice):
@@ -113,8 +106,8 @@ def test_hierarchy_and_port_labels(built):
         inside = {layout.cell(inst.cell_index).name for inst in layout.cell(half.cellname).each_inst()}
         assert inside == {half.ring.cellname, half.pair.cellname}
     assert latch.nmos.ring.kind == "psub" and latch.pmos.ring.kind == "nwell"
-    assert labels_of(path) == {"VDD": LABEL["met1"], "VSS": LABEL["met1"], "XP": LABEL["met3"],
-                               "XN": LABEL["met3"], "OUTP": LABEL["met3"], "OUTN": LABEL["met3"]}
+    assert port_labels(path) == {"VDD": LABEL["met1"], "VSS": LABEL["met1"], "XP": LABEL["met3"],
+                                 "XN": LABEL["met3"], "OUTP": LABEL["met3"], "OUTN": LABEL["met3"]}
 
 
 def test_built_latch_passes_the_geometry_check(built):
@@ -144,7 +137,7 @@ def test_size_grid_builds_and_mirrors(key, tmp_path):
     path = write(latch, tmp_path)
     assert check_cell(tmp_path, NAME)[0] == []
     assert check_symmetry(path, NAME, latch.axis(), MIRROR, latch.twists()) == []
-    assert set(labels_of(path)) == set(PORTS)
+    assert set(port_labels(path)) == set(PORTS)
     assert flat_devices(latch.spice())[0][0] == N
 
 

@@ -1,6 +1,5 @@
 from types import SimpleNamespace
 
-import klayout.db as kdb
 import laygo2.util.transform as tf
 import numpy as np
 import pytest
@@ -12,6 +11,7 @@ from kaot.primitives.base import Primitive
 from kaot.primitives.mirror import Mirror
 from kaot.tech import grids
 from kaot.tech.layers import DRAWING, LABEL
+from tests.gds import read
 
 BAR = [[100, 60], [360, 400]]
 
@@ -31,12 +31,6 @@ class Block(Primitive):
 
     def devices(self):
         return []
-
-
-def read(path):
-    layout = kdb.Layout()
-    layout.read(str(path))
-    return layout
 
 
 def flat_boxes(layout, cell_name, layer):

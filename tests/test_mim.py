@@ -13,33 +13,11 @@ from kaot.tech import rules
 from kaot.tech.grids import TRACK
 from kaot.tech.layers import DRAWING, LABEL
 from kaot.tech.rules import RuleError
+from tests.gds import flat, labels_of, read
 from tests.test_mos import parse_devices
 
 CASES = Path(__file__).parent / "cases"
 GRID = json.loads((CASES / "mim_size_grid.json").read_text())
-
-
-def read(path):
-    layout = kdb.Layout()
-    layout.read(str(path))
-    return layout
-
-
-def region(layout, cell, layer):
-    index = layout.find_layer(*DRAWING[layer])
-    if index is None:
-        return kdb.Region()
-    return kdb.Region(cell.begin_shapes_rec(index)).merged()
-
-
-def labels_of(layout, cell):
-    found = {}
-    for i in layout.layer_indexes():
-        for shape in cell.shapes(i).each():
-            if shape.is_text():
-                info = layout.get_info(i)
-                found[shape.text_string] = (info.layer, info.datatype)
-    return found
 
 
 def drawn_layers(layout, cell):
@@ -59,8 +37,8 @@ def built(sizes, folder):
 
 def assert_array(mim, layout, top):
     """the drawn array against the rules and the netlist of the primitive"""
-    capm = region(layout, top, "capm")
-    met3, via3, met4 = (region(layout, top, layer) for layer in ("met3", "via3", "met4"))
+    capm = flat(layout, top, "capm")
+    met3, via3, met4 = (flat(layout, top, layer) for layer in ("met3", "via3", "met4"))
     assert capm.count() == mim.rows * mim.columns
     assert {(box.width(), box.height()) for box in (polygon.bbox() for polygon in capm.each())} == {(mim.w, mim.l)}
     assert all(polygon.is_box() for polygon in capm.each())

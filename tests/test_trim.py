@@ -13,6 +13,7 @@ from kaot.primitives.row import latchup_rule, max_width
 from kaot.tech import rules
 from kaot.tech.layers import LABEL
 from kaot.tech.rules import RuleError
+from tests.gds import labels_of
 from tests.test_mos import parse_devices
 
 CASES = Path(__file__).parent / "cases"
@@ -41,16 +42,6 @@ def subcircuit(spice, name):
     return body.splitlines()
 
 
-def labels(layout, cell):
-    found = {}
-    for index in layout.layer_indexes():
-        for shape in cell.shapes(index).each():
-            if shape.is_text():
-                info = layout.get_info(index)
-                found[shape.text_string] = (info.layer, info.datatype)
-    return found
-
-
 @pytest.fixture(scope="module")
 def committed_cell():
     return Trim()
@@ -76,7 +67,7 @@ def test_ports(committed_cell):
 
 def test_port_labels(committed_layout):
     cell, _, layout = committed_layout
-    top = labels(layout, layout.cell(cell.name))
+    top = labels_of(layout, layout.cell(cell.name))
     assert set(top) == set(PORTS)
     assert top["VDD"] == top["VSS"] == LABEL["met1"]
     assert top["VBP"] == LABEL["met3"]
@@ -160,7 +151,7 @@ def test_size_grid_builds(case, tmp_path):
     layout = kdb.Layout()
     layout.read(str(gds))
     assert [top.name for top in layout.top_cells()] == [cell.name]
-    assert set(labels(layout, layout.cell(cell.name))) == set(PORTS)
+    assert set(labels_of(layout, layout.cell(cell.name))) == set(PORTS)
     assert parse_devices(cell.spice()) == expected_devices(cell)
 
 

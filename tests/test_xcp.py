@@ -17,6 +17,7 @@ from kaot.symmetry import check_symmetry
 from kaot.tech import grids, rules
 from kaot.tech.layers import DRAWING
 from kaot.tech.rules import RuleError
+from tests.gds import read
 from tests.test_mos import parse_devices
 
 CASES = Path(__file__).parent / "cases"
@@ -49,12 +50,6 @@ def build(pair, folder):
 
 def partners(pair):
     return {net: SWAP[net] for net in pair.ports}
-
-
-def read(path):
-    layout = kdb.Layout()
-    layout.read(str(path))
-    return layout
 
 
 # pattern
