@@ -93,7 +93,7 @@ A finding is high where a row of the specification or the geometry check would f
      - Trim units at the UP source's current density mismatch by about 10%, so 3 · sqrt(31) · sigma_u reaches 1.7 and trim_monotonic_mc fails.
      - high
      - The units are sized by gate area at -40 C (about 50 um2 each for a 4% sigma), and the sizing code holds both conditions of R2 with the simulated gm/Id.
-     - None yet. Step 3 (trim array) and step 4 (sizing, with a Monte Carlo of one sized unit pair).
+     - None yet. Step 4 (sizing, with a Monte Carlo of one sized unit pair). The bin\_ primitive builds units of 50 um2 (tests/test_binary.py, test_50um2_units_are_buildable), but on the UP mirror's gate a unit of about 60 nA reaches only 16.8 um2 within the model bins, so the provisional units of kaot_cp_trim are that small (kaot:miss:trim_unit_area in signoff/pending).
    * - R17
      - The budget carried 0.4% for quantisation and 0.2% for the comparator, while one step of the search can reach 0.5% and the comparator term 0.26%.
      - medium
