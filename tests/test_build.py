@@ -7,14 +7,14 @@ from kaot.chargepump.sink import load_sizes
 
 
 @pytest.mark.parametrize("stage", ["netlists", "layouts"])
-@pytest.mark.parametrize("dropped", ["sink", "source", "trim"])
-def test_sizes_file_without_a_cell_is_refused(tmp_path, capsys, stage, dropped):
+@pytest.mark.parametrize("cell, dropped", [(name, key) for name, (_, key) in build.CELLS.items()])
+def test_sizes_file_without_a_cell_is_refused(tmp_path, capsys, stage, cell, dropped):
     sizes = load_sizes()
     del sizes[dropped]
     path = tmp_path / "sizes.json"
     path.write_text(json.dumps(sizes))
     assert build.main([stage, str(tmp_path / "out"), "--sizes", str(path)]) == 1
-    assert f"no entry {dropped} (for kaot_cp_{dropped})" in capsys.readouterr().err
+    assert f"no entry {dropped} (for {cell})" in capsys.readouterr().err
     assert not list((tmp_path / "out").rglob("*.gds"))
 
 

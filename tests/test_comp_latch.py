@@ -7,7 +7,6 @@ import gdstk
 import klayout.db as kdb
 import pytest
 
-from kaot import build
 from kaot.comparator.latch import MIRROR, NAME, PORTS, Latch, load_sizes
 from kaot.export import export
 from kaot.geometry import check_cell, intents, write_sidecar
@@ -290,16 +289,6 @@ def test_pair_limits_reach_the_latch(part):
     with pytest.raises(RuleError, match=r"^l: .*poly\.13"):
         Latch(sizes)
 
-
-@pytest.mark.parametrize("stage", ["netlists", "layouts"])
-def test_sizes_file_without_the_latch_is_refused(tmp_path, capsys, stage):
-    sizes = load_sizes()
-    del sizes["latch"]
-    path = tmp_path / "sizes.json"
-    path.write_text(json.dumps(sizes))
-    assert build.main([stage, str(tmp_path / "out"), "--sizes", str(path)]) == 1
-    assert f"no entry latch (for {NAME})" in capsys.readouterr().err
-    assert not list((tmp_path / "out").rglob("*.gds"))
 
 
 def test_committed_pfet_length_avoids_the_impact_ionisation_band():

@@ -4,7 +4,6 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from kaot import build
 from kaot.calibration.ctest import NAME, Ctest
 from kaot.chargepump.cascode import load_sizes
 from kaot.export import export
@@ -175,12 +174,3 @@ def test_ctest_sizes_past_a_limit_are_refused():
     sizes = dict(load_sizes()["ctest"], w=30005)
     with pytest.raises(RuleError, match=r"^w: "):
         Ctest(sizes)
-
-
-def test_sizes_file_without_ctest_is_refused(tmp_path, capsys):
-    sizes = load_sizes()
-    del sizes["ctest"]
-    path = tmp_path / "sizes.json"
-    path.write_text(json.dumps(sizes))
-    assert build.main(["netlists", str(tmp_path / "out"), "--sizes", str(path)]) == 1
-    assert f"no entry ctest (for {NAME})" in capsys.readouterr().err
