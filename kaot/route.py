@@ -33,7 +33,8 @@ def track_above(axis, value):
     return -((offset - int(value)) // pitch)
 
 
-def _coordinate(axis, index):
+def coordinate(axis, index):
+    """position in nm of the track index of a one-element OneDimGrid"""
     pitch, offset = _pitch_offset(axis)
     return offset + index * pitch
 
@@ -41,11 +42,11 @@ def _coordinate(axis, index):
 def tracks_inside(grid, low, high, margin):
     """indices of the grid's vertical tracks whose centre lies in [low + margin, high - margin]"""
     pitch, _ = _pitch_offset(grid.vgrid)
-    first = (int(low) + margin - _coordinate(grid.vgrid, 0)) // pitch
+    first = (int(low) + margin - coordinate(grid.vgrid, 0)) // pitch
     found = []
     m = first - 1
-    while _coordinate(grid.vgrid, m) <= high - margin:
-        if _coordinate(grid.vgrid, m) >= low + margin:
+    while coordinate(grid.vgrid, m) <= high - margin:
+        if coordinate(grid.vgrid, m) >= low + margin:
             found.append(m)
         m += 1
     return found
@@ -88,7 +89,7 @@ def horizontal_link(design, grid, pin, m_to, via_end=True):
     inside = tracks_inside(grid, x0, x1, 0)
     if not inside:
         raise ValueError(f"bar {pin.netname} covers no vertical track of {grid.name}")
-    x_to = _coordinate(grid.vgrid, m_to)
+    x_to = coordinate(grid.vgrid, m_to)
     if x0 <= x_to <= x1:
         raise ValueError(f"track {m_to} of {grid.name} lies under bar {pin.netname}, so there is nothing to extend")
     m_from = inside[0] if x_to < x0 else inside[-1]
@@ -101,7 +102,7 @@ def side_link(design, bars, joins, pin_a, pin_b, column):
     Each bar is extended along its own track on the bars grid, whose vertical tracks must
     include the column, and the vertical wire drops a via onto each extension.
     """
-    x = _coordinate(joins.vgrid, column)
+    x = coordinate(joins.vgrid, column)
     m = track_index(bars.vgrid, x)
     if m is None:
         raise ValueError(f"column {column} of {joins.name} is not a vertical track of {bars.name}")

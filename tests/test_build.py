@@ -3,7 +3,7 @@ import json
 import pytest
 
 from kaot import build
-from kaot.chargepump.sink import load_sizes
+from kaot.sizes import load_sizes
 
 
 @pytest.mark.parametrize("stage", ["netlists", "layouts"])

@@ -5,12 +5,12 @@ from pathlib import Path
 
 import pytest
 
-from kaot.chargepump.cascode import load_sizes
 from kaot.chargepump.sink import Sink
 from kaot.chargepump.source import Source
 from kaot.export import export
 from kaot.geometry import check_cell, intents, write_sidecar
 from kaot.primitives.row import latchup_rule, max_width
+from kaot.sizes import load_sizes
 from kaot.tech import rules
 from kaot.tech.layers import DRAWING, LABEL
 from kaot.tech.rules import RuleError

@@ -7,9 +7,10 @@ import gdstk
 import klayout.db as kdb
 import pytest
 
-from kaot.comparator.latch import MIRROR, NAME, PORTS, Latch, load_sizes
+from kaot.comparator.latch import MIRROR, NAME, PORTS, Latch
 from kaot.export import export
 from kaot.geometry import check_cell, intents, write_sidecar
+from kaot.sizes import load_sizes
 from kaot.symmetry import check_symmetry
 from kaot.tech.layers import DRAWING, LABEL
 from kaot.tech.rules import RuleError

@@ -5,9 +5,9 @@ import klayout.db as kdb
 import pytest
 
 from kaot.calibration.ctest import NAME, Ctest
-from kaot.chargepump.cascode import load_sizes
 from kaot.export import export
 from kaot.primitives.mim import Mim, cut_offsets
+from kaot.sizes import load_sizes
 from kaot.tech import rules
 from kaot.tech.grids import TRACK
 from kaot.tech.layers import DRAWING, LABEL

@@ -6,10 +6,11 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from kaot.chargepump.trim import BITS, NAME, PORTS, Trim, check_pfet_length, load_sizes
+from kaot.chargepump.trim import BITS, NAME, PORTS, Trim, check_pfet_length
 from kaot.export import export
 from kaot.geometry import check_cell, intents, write_sidecar
 from kaot.primitives.row import latchup_rule, max_width
+from kaot.sizes import load_sizes
 from kaot.tech import rules
 from kaot.tech.layers import LABEL
 from kaot.tech.rules import RuleError

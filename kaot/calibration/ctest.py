@@ -1,17 +1,14 @@
 from laygo2.object.database import Design
 
-from kaot.chargepump.cascode import SIZES, load_sizes
 from kaot.primitives.mim import Mim
 from kaot.route import label
+from kaot.sizes import load_sizes
 from kaot.tech import grids
 from kaot.tech.rules import RuleError
 
 NAME = "kaot_ctest"
 PORTS = ("TOP", "BOT")
 KEYS = ("w", "l", "rows", "columns")
-
-__all__ = ["NAME", "PORTS", "SIZES", "Ctest"]
-
 
 class Ctest:
     """the test capacitor that the calibration routine charges, one mim_ array of about 2 pF

@@ -1,17 +1,13 @@
-import json
-from pathlib import Path
-
 from laygo2.object.database import Design
 
 from kaot.primitives.mirror import Mirror
 from kaot.primitives.mos import Mos
 from kaot.primitives.ring import Ring
 from kaot.route import first_track, horizontal_link, label, side_link, track_above, track_below, track_index
+from kaot.sizes import load_sizes
 from kaot.tech import grids
 from kaot.tech.grids import TRACK
 from kaot.tech.rules import RuleError
-
-SIZES = Path(__file__).with_name("sizes.json")
 
 # clearances in tracks: ring to everything inside, between device rows, between the cascodes
 CLEARANCE = 1
@@ -23,10 +19,6 @@ CASCODE_KEYS = ("w", "l", "fingers")
 
 # tracks beside the devices for the vertical wires, which run on met3 at two tracks a pitch
 SIDE = 4
-
-
-def load_sizes(path=SIZES):
-    return json.loads(Path(path).read_text())
 
 
 class CascodedMirror:

@@ -1,9 +1,7 @@
-from kaot.chargepump.cascode import SIZES, CascodedMirror, load_sizes
+from kaot.chargepump.cascode import CascodedMirror
 
 NAME = "kaot_cp_sink"
 PORTS = ("IREF", "VCASN", "OUT", "VSS")
-
-__all__ = ["NAME", "PORTS", "SIZES", "Sink", "load_sizes"]
 
 
 class Sink(CascodedMirror):

@@ -1,9 +1,7 @@
-from kaot.chargepump.cascode import SIZES, CascodedMirror, load_sizes
+from kaot.chargepump.cascode import CascodedMirror
 
 NAME = "kaot_cp_source"
 PORTS = ("IREF", "VCASP", "OUT", "VDD")
-
-__all__ = ["NAME", "PORTS", "SIZES", "Source", "load_sizes"]
 
 
 class Source(CascodedMirror):

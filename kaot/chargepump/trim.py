@@ -2,12 +2,12 @@ import numpy as np
 from laygo2.object.database import Design
 from laygo2.object.physical import Rect
 
-from kaot.chargepump.cascode import SIZES, load_sizes
 from kaot.primitives.base import Primitive, cell_name
 from kaot.primitives.binary import Binary
 from kaot.primitives.mos import Mos
 from kaot.primitives.ring import Ring
-from kaot.route import first_track, horizontal_link, label, row_index, track_above
+from kaot.route import coordinate, first_track, horizontal_link, label, row_index, track_above
+from kaot.sizes import load_sizes
 from kaot.tech import grids, rules
 from kaot.tech.grids import TRACK, WIDTH
 from kaot.tech.rules import RuleError
@@ -32,9 +32,6 @@ RING_GAP = 4
 VIA2 = rules.VIA2_SIZE.nm // 2
 MET2_PAD = VIA2 + rules.MET2_VIA2_ENCLOSE_END.nm
 MET3_END = VIA2 + rules.MET3_VIA2_ENCLOSE.nm
-
-__all__ = ["NAME", "PORTS", "SIZES", "Trim", "load_sizes", "check_pfet_length"]
-
 
 def check_pfet_length(parameter, l):
     """refuse a pfet length inside the model's impact-ionisation band, naming the parameter"""
@@ -150,7 +147,7 @@ class Trim:
         self.array_xy = (1 + CLEARANCE, 1 + CLEARANCE)
         self.switch_x = self.array_xy[0] + array_w + SLICE_GAP
         self.out_column = track_above(joins.vgrid, (self.switch_x + switch_w + 1) * TRACK)
-        self.link_m = (_coordinate_x(joins, self.out_column) - TRACK // 2) // TRACK + 2
+        self.link_m = (coordinate(joins.vgrid, self.out_column) - TRACK // 2) // TRACK + 2
         self.inverter_p_x = self.link_m + 2
 
         # a switch's source bar runs left across the drain columns, so it keeps off the tracks
@@ -278,11 +275,6 @@ class Trim:
         for k in range(BITS):
             label(design, f"TRIM{k}", psub.pins[f"TRIM{k}"])
         return design
-
-
-def _coordinate_x(grid, index):
-    pitch = int(grid.vgrid.range[1] - grid.vgrid.range[0])
-    return int(grid.vgrid.elements[0]) + int(grid.vgrid.range[0]) + index * pitch
 
 
 def _rect(design, layer, x0, y0, x1, y1, net=None):

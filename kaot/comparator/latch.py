@@ -2,11 +2,11 @@ import numpy as np
 from laygo2.object.database import Design
 from laygo2.object.physical import Rect
 
-from kaot.chargepump.cascode import SIZES, load_sizes
 from kaot.primitives.base import Primitive, cell_name
 from kaot.primitives.ring import Ring
 from kaot.primitives.xcp import RIGHT, CrossPair
 from kaot.route import label
+from kaot.sizes import load_sizes
 from kaot.tech import rules
 from kaot.tech.grids import TRACK, VIAS, WIDTH
 from kaot.tech.rules import RuleError
@@ -23,9 +23,6 @@ DEVICES = {"nmos": "nfet_g5v0d10v5", "pmos": "pfet_g5v0d10v5"}
 # tracks between a ring and its pair, and between the two rings
 CLEARANCE = 1
 GAP = 3
-
-__all__ = ["MIRROR", "NAME", "PORTS", "SIZES", "GuardedPair", "Latch", "load_sizes"]
-
 
 def _rect(layer, x0, y0, x1, y1):
     return Rect(xy=[[int(x0), int(y0)], [int(x1), int(y1)]], layer=[layer, "drawing"])
