@@ -4,17 +4,19 @@ kaot_cp_sink DC operating points and output sweep
 .include ../../netlist/kaot_cp_sink.spice
 .option wnflag=1
 
-xsink iref vcasn out 0 kaot_cp_sink
+xsink iref vcasn out irefp 0 kaot_cp_sink
 iref 0 iref 20u
 * cascode gate at the middle of the run's window from the sizing
 vcasn vcasn 0 {vcasn}
 vout out 0 1.65
+* the third output stays at the middle of the range while out is swept
+virefp irefp 0 1.65
 
 .control
 set num_threads=1
 
 * operating point at out = 1.65 V
-* xmirror.xm0 is the reference device XA, xm1 the output device XB
+* xmirror.xm0 is the reference device XA, xm1 the output device XB and xm2 the third output XC
 op
 let mirror_margin_1p65_v = @m.xsink.xmirror.xm1.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xsink.xmirror.xm1.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
 let reference_margin_v = @m.xsink.xmirror.xm0.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xsink.xmirror.xm0.msky130_fd_pr__nfet_g5v0d10v5[vdsat]

@@ -3,13 +3,17 @@ kaot_cp_sink DC operating points and output sweep, flat netlist written by hand
 .include conditions.spice
 .option wnflag=1
 
-* mirror row, one line a finger: dummy A B B A dummy, two fingers a unit
+* mirror row, one line a finger: dummy A B C C B A dummy, two fingers a unit
 xdummy1 0 0 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=8 mult=1 m=1
 xdummy2 0 0 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=8 mult=1 m=1
 xa1 xa iref 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=8 mult=1 m=1
 xa2 xa iref 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=8 mult=1 m=1
 xb1 xb iref 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=8 mult=1 m=1
 xb2 xb iref 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=8 mult=1 m=1
+xc1 xc iref 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=8 mult=1 m=1
+xc2 xc iref 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=8 mult=1 m=1
+xc3 xc iref 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=8 mult=1 m=1
+xc4 xc iref 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=8 mult=1 m=1
 xb3 xb iref 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=8 mult=1 m=1
 xb4 xb iref 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=8 mult=1 m=1
 xa3 xa iref 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=8 mult=1 m=1
@@ -26,10 +30,16 @@ xcasb1 out vcasn xb 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 mult=1 m=1
 xcasb2 out vcasn xb 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 mult=1 m=1
 xcasb3 out vcasn xb 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 mult=1 m=1
 xcasb4 out vcasn xb 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 mult=1 m=1
+xcasc1 irefp vcasn xc 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 mult=1 m=1
+xcasc2 irefp vcasn xc 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 mult=1 m=1
+xcasc3 irefp vcasn xc 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 mult=1 m=1
+xcasc4 irefp vcasn xc 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 mult=1 m=1
 
 iref 0 iref 20u
 vcasn vcasn 0 {vcasn}
 vout out 0 1.65
+* the third output stays at the middle of the range while out is swept
+virefp irefp 0 1.65
 
 .control
 set num_threads=1

@@ -8,7 +8,8 @@ kaot_cp_source DC operating points and output sweep
 * With 1e-6 the sweep gives the operating points' currents.
 .option reltol=1e-6
 
-xsource iref vcasp out vdd kaot_cp_source
+* TRIM, the drain of XB under its cascode, is left open
+xsource iref vcasp out trim vdd kaot_cp_source
 vsupply vdd 0 {vdd}
 * 20 uA drawn out of the IREF pin into an ideal sink
 iref iref 0 20u

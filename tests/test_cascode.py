@@ -3,6 +3,7 @@ import json
 import re
 from pathlib import Path
 
+import klayout.db as kdb
 import pytest
 
 from kaot.chargepump.sink import Sink
@@ -60,13 +61,12 @@ def test_hierarchy(built):
 
 def test_port_labels(built):
     cell, layout = built
-    reference, bias, out, supply = cell.ports
     top = labels_of(layout, layout.cell(cell.name))
     assert set(top) == set(cell.ports)
-    assert top[supply] == LABEL["met1"]
-    for port in (reference, bias, out):
+    assert top[cell.supply] == LABEL["met1"]
+    for port in cell.ports[:-1]:
         assert top[port] == LABEL["met2"]
-    assert set(labels_of(layout, layout.cell(cell.mirror.cellname))) == {"XA", "XB", "G", "S", "B"}
+    assert set(labels_of(layout, layout.cell(cell.mirror.cellname))) == set(cell.drains) | {"G", "S", "B"}
     assert set(labels_of(layout, layout.cell(cell.cascode.cellname))) == {"D", "G", "S", "B"}
     assert set(labels_of(layout, layout.cell(cell.ring.cellname))) == {"B"}
 
@@ -75,29 +75,71 @@ def test_wells(built):
     assert_wells(built[1], type(built[0]))
 
 
-@pytest.mark.parametrize("cell_class", CELLS, ids=[cell.sizes_key for cell in CELLS])
-def test_schematic_ports_and_devices(cell_class):
-    cell = cell_class()
-    reference, bias, out, supply = cell.ports
-    spice = cell.spice()
-    assert f".subckt {cell.name} {' '.join(cell.ports)}" in spice
+def instances(spice):
     lines = [line.split() for line in spice.splitlines() if line.startswith("X")]
-    instances = {fields[0]: fields[1:] for fields in lines if fields[-1].startswith(("ccm_", "mos_"))}
-    assert instances == {
-        "XMIRROR": ["XA", "XB", reference, supply, supply, cell.mirror.cellname],
-        "XCASA": [reference, bias, "XA", supply, cell.cascode.cellname],
-        "XCASB": [out, bias, "XB", supply, cell.cascode.cellname],
+    return {fields[0]: fields[1:] for fields in lines if fields[-1].startswith(("ccm_", "mos_"))}
+
+
+def test_sink_schematic():
+    cell = Sink()
+    spice = cell.spice()
+    assert cell.ports == ("IREF", "VCASN", "OUT", "IREFP", "VSS")
+    assert ".subckt kaot_cp_sink IREF VCASN OUT IREFP VSS\n" in spice
+    assert instances(spice) == {
+        "XMIRROR": ["XA", "XB", "XC", "IREF", "VSS", "VSS", cell.mirror.cellname],
+        "XCASA": ["IREF", "VCASN", "XA", "VSS", cell.cascode.cellname],
+        "XCASB": ["OUT", "VCASN", "XB", "VSS", cell.cascode.cellname],
+        "XCASC": ["IREFP", "VCASN", "XC", "VSS", cell.cascode.cellname],
     }
+    assert cell.mirror.drains == ["XA", "XB", "XC"]
+    assert cell.mirror.ratio == (2, 2, 2)
+    assert cell.mirror.units() == [None, "XA", "XB", "XC", "XC", "XB", "XA", None]
+
+
+def test_source_schematic():
+    cell = Source()
+    spice = cell.spice()
+    assert cell.ports == ("IREF", "VCASP", "OUT", "TRIM", "VDD")
+    assert ".subckt kaot_cp_source IREF VCASP OUT TRIM VDD\n" in spice
+    # TRIM is XB's drain, the node between the output device and its cascode
+    assert instances(spice) == {
+        "XMIRROR": ["XA", "TRIM", "IREF", "VDD", "VDD", cell.mirror.cellname],
+        "XCASA": ["IREF", "VCASP", "XA", "VDD", cell.cascode.cellname],
+        "XCASB": ["OUT", "VCASP", "TRIM", "VDD", cell.cascode.cellname],
+    }
+    assert cell.mirror.drains == ["XA", "XB"]
+
+
+@pytest.mark.parametrize("cell_class", CELLS, ids=[cell.sizes_key for cell in CELLS])
+def test_schematic_devices(cell_class):
+    cell = cell_class()
+    spice = cell.spice()
     assert {device for device, *_ in parse_devices(spice)} == {cell.device}
+    assert parse_devices(spice) == expected_devices(cell.device, load_sizes()[cell.sizes_key], len(cell.drains))
 
 
-def expected_devices(device, sizes):
+def test_source_trim_label_sits_on_xb(grid_builds):
+    cell, _, gds = grid_builds(Source)
+    layout = read(gds)
+    top = layout.cell(cell.name)
+    mirror = layout.cell(cell.mirror.cellname)
+    placed = next(inst for inst in top.each_inst() if inst.cell_index == mirror.cell_index())
+    label_layer = layout.layer(*LABEL["met2"])
+    texts = lambda cell_, name: [shape.text for shape in cell_.shapes(label_layer).each()
+                                 if shape.is_text() and shape.text.string == name]
+    (xb,), (trim,) = texts(mirror, "XB"), texts(top, "TRIM")
+    met2 = kdb.Region(mirror.begin_shapes_rec(layout.layer(*DRAWING["met2"]))).merged()
+    bar = [polygon for polygon in met2.each() if polygon.inside(xb.position()) or polygon.touches(
+        kdb.Box(xb.position(), xb.position()))]
+    assert len(bar) == 1
+    assert bar[0].transformed(placed.trans).touches(kdb.Box(trim.position(), trim.position()))
+
+
+def expected_devices(device, sizes, count):
     mirror, cascode = sizes["mirror"], sizes["cascode"]
     unit = mirror["units"] * mirror["unit_fingers"]
     mirror_w, mirror_l = mirror["w"] / 1000, mirror["l"] / 1000
-    return [
-        (device, mirror_w, mirror_l, unit),
-        (device, mirror_w, mirror_l, unit),
+    return [(device, mirror_w, mirror_l, unit)] * count + [
         (device, mirror_w, mirror_l, 2 * mirror["dummies"] * mirror["unit_fingers"]),
         (device, cascode["w"] / 1000, cascode["l"] / 1000, cascode["fingers"]),
     ]
@@ -113,7 +155,7 @@ def test_size_grid_builds(cell_class, case, grid_builds):
     assert [top.name for top in layout.top_cells()] == [cell.name]
     assert set(labels_of(layout, layout.cell(cell.name))) == set(cell.ports)
     assert_wells(layout, cell_class)
-    assert parse_devices(cell.spice()) == expected_devices(cell.device, sizes)
+    assert parse_devices(cell.spice()) == expected_devices(cell.device, sizes, len(cell.drains))
 
 
 def committed(cell_class):

@@ -19,6 +19,7 @@ from kaot.comparator.latch import NAME as LATCH
 from kaot.geometry import PREFIXES, check_cell, intents, main, sidecar_path, write_sidecar
 from kaot.primitives.mirror import Mirror
 from kaot.primitives.ring import Ring
+from kaot.sizes import load_sizes
 from tests.drawing import (BINARY, BINARY_MIDDLE, BINARY_OUTER, BINARY_ROWS, BINARY_UNITS, CELL, COLUMNS, MIRROR,
                            PAIR, PAIR_UNITS, RING, array_cell, binary_array, columns_of, draw_case, draw_plain_case,
                            pair_array, pair_rows, pattern_of, ring_cell)
@@ -82,8 +83,19 @@ def test_built_sidecar(sink_build):
     assert next(iter(data)) == "written_by" and data["written_by"] == "kaot.build"
     assert data["cell"] == SINK
     entries = list(data["subcells"].values())
-    assert entries[0]["rows"] == [[None, None, "XA", "XA", "XB", "XB", "XB", "XB", "XA", "XA", None, None]]
+    assert entries[0]["rows"] == [[None, None, "XA", "XA", "XB", "XB", "XC", "XC", "XC", "XC", "XB", "XB", "XA", "XA",
+                                   None, None]]
+    assert {finger for finger in entries[0]["rows"][0] if finger} == {"XA", "XB", "XC"}
     assert entries[1] == {"primitive": "ring", "kind": "psub"}
+
+
+def test_built_trim_sidecar_names_the_offset_units(sink_build):
+    data = json.loads((sink_build / f"{TRIM}.geometry.json").read_text())
+    (array,) = [entry for name, entry in data["subcells"].items() if name.startswith("bin_")]
+    fingers = [finger for row in array["rows"] for finger in row]
+    unit = load_sizes()["trim"]["unit"]
+    assert fingers.count("OFF") == load_sizes()["trim"]["offset_units"] * unit["unit_fingers"]
+    assert {finger for finger in fingers if finger} == {"D0", "D1", "D2", "D3", "D4", "OFF"}
 
 
 def test_built_sink_with_swapped_units_fails(tmp_path, monkeypatch):

@@ -6,7 +6,7 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from kaot.chargepump.trim import BITS, NAME, PORTS, Trim
+from kaot.chargepump.trim import BITS, NAME, OFFSET, PORTS, Trim
 from kaot.geometry import check_cell
 from kaot.primitives.row import latchup_rule, max_width
 from kaot.sizes import load_sizes
@@ -75,7 +75,7 @@ def test_connectivity(committed_cell):
     cell = committed_cell
     found = instances(cell.spice())
     bits = [f"BIT{k}" for k in range(BITS)]
-    assert found["XARRAY"] == (bits + ["VBP", "VDD", "VDD"], cell.array.cellname)
+    assert found["XARRAY"] == (bits + ["VBP", "VBP", "VDD", "VDD"], cell.array.cellname)
     for k in range(BITS):
         assert found[f"XSW{k}"] == (["OUT", f"TRIMB{k}", f"BIT{k}", "VDD"], cell.switch.cellname)
         assert found[f"XINVP{k}"] == ([f"TRIMB{k}", f"TRIM{k}", "VDD", "VDD"], cell.inverter_p.cellname)
@@ -84,12 +84,60 @@ def test_connectivity(committed_cell):
 
     # inside the array every bit's device has drain D<k>, gate G (VBP above) and source S (VDD)
     lines = subcircuit(cell.spice(), cell.array.cellname)
-    assert lines[0].split()[2:] == [f"D{k}" for k in range(BITS)] + ["G", "S", "B"]
+    assert lines[0].split()[2:] == [f"D{k}" for k in range(BITS)] + [OFFSET, "G", "S", "B"]
     unit = committed()["unit"]
     for k in range(BITS):
         device = next(line for line in lines if line.startswith(f"XM{k} "))
         assert device.split()[1:5] == [f"D{k}", "G", "S", "B"]
         assert f"mult={2 ** k * unit['unit_fingers']} " in device + " "
+
+
+def test_offset_units_drain_into_vbp(committed_cell):
+    cell = committed_cell
+    offset = committed()["offset_units"]
+    assert offset == 16
+    assert cell.array.named == [(OFFSET, offset)]
+    assert cell.array.counts == [2 ** k for k in range(BITS)] + [offset]
+    ports = subcircuit(cell.spice(), cell.array.cellname)[0].split()[2:]
+    nodes = instances(cell.spice())["XARRAY"][0]
+    assert dict(zip(ports, nodes))[OFFSET] == dict(zip(ports, nodes))["G"] == "VBP"
+    lines = subcircuit(cell.spice(), cell.array.cellname)
+    device = next(line for line in lines if line.split()[1:2] == [OFFSET])
+    assert device.split()[1:5] == [OFFSET, "G", "S", "B"]
+    assert f"mult={offset * committed()['unit']['unit_fingers']} " in device + " "
+
+
+def test_offset_units_follow_the_sizes():
+    sizes = small()
+    sizes["offset_units"] = 8
+    cell = Trim(sizes)
+    assert cell.array.counts[-1] == 8
+    assert OFFSET in cell.array.drains
+
+    # bit 0 holds the one centre slot, so an odd offset count has no pattern
+    sizes["offset_units"] = 5
+    with pytest.raises(RuleError, match=r"^unit\.counts: "):
+        Trim(sizes)
+
+
+@pytest.mark.parametrize("value", [None, 0, -16, 16.0, "16", True])
+def test_offset_units_refused(value):
+    sizes = small()
+    if value is None:
+        del sizes["offset_units"]
+    else:
+        sizes["offset_units"] = value
+    with pytest.raises(RuleError, match=r"^offset_units: "):
+        Trim(sizes)
+
+
+def test_committed_rows_hold_the_offset_units():
+    # 31 bit units and the offset units in a legal common-centroid pattern at the committed row count
+    sizes = committed()
+    cell = Trim(sizes)
+    units = [unit for row in cell.array.units() for unit in row]
+    assert units.count(OFFSET) == sizes["offset_units"]
+    assert len(cell.array.pattern) == sizes["unit"]["rows"]
 
 
 def committed():
@@ -128,6 +176,7 @@ def expected_devices(cell):
     w, l = unit["w"] / 1000, unit["l"] / 1000
     array = cell.array
     found = [("pfet_g5v0d10v5", w, l, 2 ** k * unit["unit_fingers"]) for k in range(BITS)]
+    found.append(("pfet_g5v0d10v5", w, l, sizes["offset_units"] * unit["unit_fingers"]))
     spares = sum(row.count(None) for row in (array.units()[1:-1] if unit["rows"] > 1 else array.units()))
     found.append(("pfet_g5v0d10v5", w, l, spares * unit["unit_fingers"]))
     if unit["rows"] > 1:

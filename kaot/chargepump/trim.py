@@ -1,3 +1,5 @@
+from numbers import Integral
+
 import numpy as np
 from laygo2.object.database import Design
 from laygo2.object.physical import Rect
@@ -15,6 +17,7 @@ from kaot.tech.rules import RuleError
 NAME = "kaot_cp_trim"
 BITS = 5
 PORTS = ("VDD", "VSS", "VBP") + tuple(f"TRIM{k}" for k in reversed(range(BITS))) + ("OUT",)
+OFFSET = "OFF"
 
 PARTS = {
     "unit": ("w", "l", "unit_fingers", "rows", "dummies"),
@@ -76,7 +79,9 @@ class Trim:
     """the UP trim: a 5-bit binary-weighted pfet array on the UP mirror's gate, one series switch a bit
 
     Each bit's devices (bit k has 2**k units) source their current from VDD into the bit's
-    drain, and a pfet switch passes it on to OUT. An inverter drives each switch gate from its
+    drain, and a pfet switch passes it on to OUT. The offset units (device OFF) share the
+    array and drain into VBP beside the source's reference diode, so that the untrimmed UP
+    current is low by one LSB for each of them. An inverter drives each switch gate from its
     TRIM input, so that a high TRIM turns the switch on. The pfets share one nwell ring and
     the inverter nfets sit in a psub ring of their own, and each ring with its devices is a
     subcell, so that each ring guards the devices of its own cell.
@@ -94,11 +99,15 @@ class Trim:
         if missing:
             needs = "; ".join(f"{part} {', '.join(keys)}" for part, keys in PARTS.items())
             raise RuleError(f"sizes: {self.name} needs {', '.join(missing)} ({needs})")
+        offset = sizes.get("offset_units")
+        if isinstance(offset, bool) or not isinstance(offset, Integral) or offset < 1:
+            raise RuleError(f"offset_units: {offset!r} must be a whole number of at least 1 unit")
         self.sizes = sizes
         unit, switch = sizes["unit"], sizes["switch"]
         inverter_p, inverter_n = sizes["inverter_p"], sizes["inverter_n"]
         self.array = _part("unit", lambda: Binary("pfet_g5v0d10v5", unit["w"], unit["l"], unit["unit_fingers"],
-                                                  BITS, rows=unit["rows"], dummies=unit["dummies"]))
+                                                  BITS, named=((OFFSET, offset),), rows=unit["rows"],
+                                                  dummies=unit["dummies"]))
         self.switch = _part("switch", lambda: Mos("pfet_g5v0d10v5", switch["w"], switch["l"], switch["fingers"]))
         self.inverter_p = _part("inverter_p", lambda: Mos("pfet_g5v0d10v5", inverter_p["w"], inverter_p["l"],
                                                           inverter_p["fingers"]))
@@ -111,7 +120,7 @@ class Trim:
     def spice(self):
         body = [f".subckt {self.name} {' '.join(self.ports)}"]
         bits = " ".join(f"BIT{k}" for k in range(BITS))
-        body.append(f"XARRAY {bits} VBP VDD VDD {self.array.cellname}")
+        body.append(f"XARRAY {bits} VBP VBP VDD VDD {self.array.cellname}")
         for k in range(BITS):
             body.append(f"XSW{k} OUT TRIMB{k} BIT{k} VDD {self.switch.cellname}")
             body.append(f"XINVP{k} TRIMB{k} TRIM{k} VDD VDD {self.inverter_p.cellname}")
@@ -142,13 +151,20 @@ class Trim:
         self.inverter_p_x = self.link_m + 2
 
         # a switch's source bar runs left across the drain columns, so it keeps off the tracks
-        # of every higher bit's joins
+        # of every higher bit's joins, of the offset units' joins and of their link to VBP
+        array_pins = self.array.template().pins()
         forbidden = {k: set() for k in range(BITS)}
-        for key, pin in self.array.template().pins().items():
+        for key, pin in array_pins.items():
             net, _, row = key.partition(".row")
             if row and net.startswith("D") and net[1:].isdigit():
                 for k in range(int(net[1:])):
                     forbidden[k].add(self.array_xy[1] + _track(pin))
+            elif row and net == OFFSET:
+                for k in range(BITS):
+                    forbidden[k].add(self.array_xy[1] + _track(pin))
+        self.offset_gate = _offset_gate(array_pins)
+        for k in range(BITS):
+            forbidden[k].add(self.array_xy[1] + _track(array_pins[self.offset_gate]))
 
         source_track = _track(switch_pins["S"])
         offset = _track(p_pins["D"]) - _track(n_pins["D"])
@@ -203,6 +219,8 @@ class Trim:
         for key, pin in array.pins.items():
             if key.startswith(("S.row", "B.row")):
                 horizontal_link(design, bars, pin, ring_left)
+
+        _gate_link(design, array.pins[OFFSET], array.pins[self.offset_gate])
 
         for k, (switch, inverter) in enumerate(zip(switches, inverters)):
             _drain_link(design, array.pins[f"D{k}"], switch.pins["S"])
@@ -292,5 +310,28 @@ def _drain_link(design, column, source):
     y = int((sy0 + sy1) // 2)
     half2, half3 = WIDTH["met2"] // 2, WIDTH["met3"] // 2
     _rect(design, "met2", x - MET2_PAD, y - half2, sx0 + half2, y + half2, column.netname)
+    _rect(design, "via2", x - VIA2, y - VIA2, x + VIA2, y + VIA2)
+    _rect(design, "met3", x - half3, min(cy0, y - MET3_END), x + half3, max(cy1, y + MET3_END), column.netname)
+
+
+def _offset_gate(pins):
+    """the gate bar of the top row, where the offset units' drain column joins VBP"""
+    rows = [key for key in pins if key.startswith("G.row")]
+    return max(rows, key=lambda key: int(key.partition(".row")[2]))
+
+
+def _gate_link(design, column, gate):
+    """the offset units' met3 drain column to a gate bar: the column runs on to the bar's track and
+    a met2 run joins the bar at a via2
+
+    The column sits off the tracks for a unit length of an odd number of grid steps, as the
+    drain columns do, so this link is drawn in nm as well.
+    """
+    (cx0, cy0), (cx1, cy1) = np.sort(np.asarray(column.xy), axis=0)
+    (gx0, gy0), (gx1, gy1) = np.sort(np.asarray(gate.xy), axis=0)
+    x = int((cx0 + cx1) // 2)
+    y = int((gy0 + gy1) // 2)
+    half2, half3 = WIDTH["met2"] // 2, WIDTH["met3"] // 2
+    _rect(design, "met2", gx1 - half2, y - half2, x + MET2_PAD, y + half2, gate.netname)
     _rect(design, "via2", x - VIA2, y - VIA2, x + VIA2, y + VIA2)
     _rect(design, "met3", x - half3, min(cy0, y - MET3_END), x + half3, max(cy1, y + MET3_END), column.netname)
