@@ -675,7 +675,7 @@ def candidate_tables(runs, **changes):
 def chosen(monkeypatch, tables, reverse=False):
     limits = sizing.read_limits()
     sign = -1 if reverse else 1
-    monkeypatch.setattr(sizing, "mirror_area_um2", lambda kind, mirror, cascode, count: 1e5 + sign * mirror.area_um2)
+    monkeypatch.setattr(sizing, "mirror_area_um2", lambda kind, mirror, cascode: 1e5 + sign * mirror.area_um2)
     proxy = sizing.trim_proxy_um2
     monkeypatch.setattr(sizing, "trim_proxy_um2", lambda unit: 1e5 + sign * proxy(unit))
     return sizing.choose(tables, limits, {NFET: 8.2, PFET: 12.0}, limits.runs())

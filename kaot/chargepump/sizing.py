@@ -292,7 +292,7 @@ def characterisation_deck(run, icp_ua, models=None):
 
 # the sized current path: the sink's reference XA on IBIAS with outputs XB (DN) and XC (the UP reference
 # current), the source's reference and output XB, the trim units with their bit switches at the UP
-# cascode's source, the offset units on the reference side, and the steering switches that are on
+# cascode's source, the offset units on the source's reference diode, and the steering switches that are on
 
 CORE_PORTS = ("vdd", "vss", "ibias", "vcasn", "vcasp", "up", "dn", "t4", "t3", "t2", "t1", "t0")
 
@@ -325,7 +325,7 @@ def core_subckt(design, name="kaot_cp_core"):
              d.sink.line("xnc", "nc ibias vss vss"), d.sink_cascode.line("xcnc", "vbp vcasn nc vss"),
              d.source.line("xpa", "pa vbp vdd vdd"), d.source_cascode.line("xcpa", "vbp vcasp pa vdd"),
              d.source.line("xpb", "trim vbp vdd vdd"), d.source_cascode.line("xcpb", "upin vcasp trim vdd"),
-             Device(PFET, d.unit.w, d.unit.l, d.unit.fingers * d.offset_units).line("xoff", "pa vbp vdd vdd"),
+             Device(PFET, d.unit.w, d.unit.l, d.unit.fingers * d.offset_units).line("xoff", "vbp vbp vdd vdd"),
              d.up_switch.line("xsup", "up vss upin vdd"), d.dn_switch.line("xsdn", "dn vdd dnin vss")]
     for bit in range(BITS):
         unit = Device(PFET, d.unit.w, d.unit.l, d.unit.fingers * 2 ** bit)
@@ -689,22 +689,21 @@ STEP_ALLOWANCE_PCT = 0.05
 BIT_SWITCH_DROP_V = 0.012
 
 
-def mirror_area_um2(kind, mirror, cascode, devices):
-    """outline of the sink or source cell at these sizes, widened for devices in the mirror row"""
+def mirror_area_um2(kind, mirror, cascode):
+    """outline of the sink or source cell at these sizes"""
     from kaot.chargepump.sink import Sink
     from kaot.chargepump.source import Source
 
     cell = {"sink": Sink, "source": Source}[kind]
     sizes = {"device": mirror.device, "mirror": mirror_entry(mirror), "cascode": cascode_entry(cascode)}
     width, height = (int(value) for value in cell(sizes).ring.size)
-    fingers = lambda count: (count * mirror.fingers + 2 * MIRROR_DUMMIES * MIRROR_UNIT_FINGERS)
-    return width * height * 1e-6 * fingers(devices) / fingers(2)
+    return width * height * 1e-6
 
 
 def trim_array(unit, rows):
     from kaot.primitives.binary import Binary
 
-    return Binary(PFET, unit.w, unit.l, unit.fingers, BITS, named=[("XOFF", BALANCED)], rows=rows,
+    return Binary(PFET, unit.w, unit.l, unit.fingers, BITS, named=[("OFF", BALANCED)], rows=rows,
                   dummies=TRIM_UNIT["dummies"])
 
 
@@ -766,7 +765,7 @@ def choose(tables, limits, avt, runs):
         for cascode_name, cascode in groups["sink_cascode"].items():
             if all(tables[run.key][f"{name}_vdsat"] + MARGIN_V + tables[run.key][f"{cascode_name}_vdsat"]
                    + CASCODE_HEADROOM_V + tables[run.key][f"{dn_name}_drop_mv"] / 1000 <= VCTRL_LOW for run in runs):
-                sinks[name] = (mirror, cascode, mirror_area_um2("sink", mirror, cascode, 3))
+                sinks[name] = (mirror, cascode, mirror_area_um2("sink", mirror, cascode))
                 break
         else:
             fail("sink headroom")
@@ -779,7 +778,7 @@ def choose(tables, limits, avt, runs):
     rooms = {}
     for name, mirror in groups["source"].items():
         if all(tables[run.key][f"{name}_vdsat"] + MARGIN_V <= room[run.key] for run in runs):
-            rooms[name] = (mirror, cascode, room, mirror_area_um2("source", mirror, cascode, 2))
+            rooms[name] = (mirror, cascode, room, mirror_area_um2("source", mirror, cascode))
         else:
             fail("source headroom")
     trims = {name: trim_proxy_um2(unit) for name, unit in groups["unit"].items()}
@@ -908,11 +907,11 @@ def _nested(value, depth):
 
 def estimate_area(design):
     """the charge pump's area from the outlines of its cells at these sizes: the sink and the source as
-    their generators place them, the sink widened for its third output, the trim's array with its offset
+    their generators place them, the trim's array with its offset
     units, and the estimates of the cells not drawn yet, all times the routing factor"""
     parts = {
-        "kaot_cp_sink": mirror_area_um2("sink", design.sink, design.sink_cascode, 3),
-        "kaot_cp_source": mirror_area_um2("source", design.source, design.source_cascode, 2),
+        "kaot_cp_sink": mirror_area_um2("sink", design.sink, design.sink_cascode),
+        "kaot_cp_source": mirror_area_um2("source", design.source, design.source_cascode),
         "kaot_cp_trim": trim_area_um2(design.unit)[0],
         **UNDRAWN_UM2,
     }
