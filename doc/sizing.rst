@@ -19,10 +19,10 @@ XC (sink)       third output, cascoded, that pulls the UP reference current out 
 XA (source)     reference, a wide-swing cascoded diode on that current, whose gate is VBP
 XB (source)     UP output, cascoded, through the UP steering switch to VCTRL
 bits 0 to 4     1, 2, 4, 8 and 16 trim units on VBP, each bit through its series switch to the UP cascode's source
-offset units    16 trim units on VBP into the reference cascode's source, beside XA of the source
+offset units    16 trim units on VBP drained on VBP, in parallel with the source's reference diode
 ==============  ========================================================================================
 
-The sink's reference cancels in IUP - IDN, so two mirror pairs remain: XB against XC, and the source's reference against its output (design review R21). The offset units take 16 unit currents from the source's reference, so that its output carries ICP less 16 units and code 16 is balanced at every corner and temperature, because the offset units and the trim units are the same device on the same gate. A fixed mirror ratio would hold the offset at a fixed fraction of ICP while the unit current moves with the corner, and the balance at code 16 would move with it. The trim generator does not draw the offset units yet, and kaot_cp_source has no port at its reference cascode's source yet (step 4b).
+The sink's reference cancels in IUP - IDN, so two mirror pairs remain: XB against XC, and the source's reference against its output (design review R21). The offset units take 16 unit currents from the source's reference, so that its output carries ICP less 16 units and code 16 is balanced at every corner and temperature, because the offset units and the trim units are the same device on the same gate. A fixed mirror ratio would hold the offset at a fixed fraction of ICP while the unit current moves with the corner, and the balance at code 16 would move with it. The trim draws them in its array as the device OFF (kaot_cp_trim datasheet).
 
 Method
 ------
@@ -55,12 +55,12 @@ The step error is the departure of the step from code 15 to 16 from the average 
 
 The drift check follows the trimmed part through a change of temperature. A fixed threshold offset gives each device a current error in proportion to its weight, and the code found at one temperature cancels the sum there. At the other temperature each device's error follows its own weight while the trim's correction follows the LSB, so each device leaves the difference of its weight and its weight scaled by the ratio of the LSBs. The check takes both directions, found at -40 C and used at 85 C and the reverse. The trim units lose current with temperature much as the mirrors lose gm/Id, so most of the drift cancels, and the sizing reports a drift sigma of 0.11 to 0.14 times the untrimmed sigma, against the 0.30 of KAOT architecture (Sizing) for a trim whose LSB would not move.
 
-The area estimate adds the outlines that the generators place for the sink (widened for its third output), the source and the trim's array with its offset units at the row count of least area whose sides differ by at most 10 to 1, and 3000, 1500 and 4000 um2 for kaot_cp_bias, kaot_cp_switch and kaot_cp_opamp, which are not drawn yet, and multiplies the sum by 1.25 for placing and routing the six cells.
+The area estimate adds the outlines that the generators place for the sink with its third output, the source and the trim's array with its offset units at the row count of least area whose sides differ by at most 10 to 1, and 3000, 1500 and 4000 um2 for kaot_cp_bias, kaot_cp_switch and kaot_cp_opamp, which are not drawn yet, and multiplies the sum by 1.25 for placing and routing the six cells.
 
 Result
 ------
 
-``make sizing`` on commit e72fc00 printed the report below (ngspice 45, four runs at once, SIZING_JOBS=4). The sizes are those that commit 53045a1 wrote, and only the area estimate differs from that commit's run, because the cells' outlines grew. The chosen devices are:
+``make sizing`` on commit 72a1d93 printed the report below (ngspice 45, two runs at once, SIZING_JOBS=2). The sizes are those that commit 53045a1 wrote. Against the run of commit e72fc00 the offset units moved from the reference cascode's source to the reference diode, where the trim now draws them, which made the systematic error 0.02% to 0.17% more negative (their larger drain voltage adds to their current), and the area estimate takes the sink's own outline with its third output. The chosen devices are:
 
 .. code-block:: none
 
@@ -77,17 +77,17 @@ The sizing writes them as 2 units of 2 fingers a sink device and 8 units of 2 fi
 .. code-block:: none
 
    run        ICP uA   LSB %  15-16 %   sys %  sigma % sigma_u %  sink % source %  VCASN window V  VCASP window V
-   tt_-40     20.002  0.2535   0.2529  +0.009   0.9715     2.387 -0.0136  -0.0213   1.475-1.890   1.205-1.760
-   tt_85      20.004  0.2152   0.2146  +0.022   0.7334     2.023 -0.0474  -0.0265   1.515-1.710   1.480-1.930
-   ss_-40     20.001  0.2526   0.2514  -0.001   0.9641     2.296 -0.0127  -0.0376   1.515-1.925   1.235-1.400
-   ss_85      20.003  0.2125   0.2112  +0.009   0.7280     1.949 -0.0466  -0.0595   1.555-1.745   1.510-1.565
-   ff_-40     20.003  0.2528   0.2523  +0.018   0.9784     2.477 -0.0144  -0.0167   1.440-1.855   1.180-2.120
-   ff_85      20.006  0.2163   0.2158  +0.035   0.7382     2.092 -0.0483  -0.0193   1.470-1.680   1.540-2.290
-   sf_-40     20.001  0.2787   0.2774  -0.003   0.9627     2.261 -0.0136  -0.0389   1.400-1.810   1.195-1.355
-   sf_85      20.003  0.2336   0.2320  +0.007   0.7278     1.927 -0.0468  -0.0614   1.435-1.635   1.465-1.520
-   fs_-40     20.001  0.2278   0.2270  +0.005   0.9775     2.518 -0.0134  -0.0402   1.555-1.965   1.365-1.560
-   fs_85      20.004  0.1962   0.1953  +0.019   0.7363     2.111 -0.0483  -0.0604   1.595-1.785   1.640-1.725
-   tt_27      20.003  0.2302   0.2296  +0.014   0.8267     2.156 -0.0259  -0.0232   1.495-1.795   1.350-1.850
+   tt_-40     19.990  0.2535   0.2528  -0.112   0.9713     2.388 -0.0137  -0.0213   1.475-1.890   1.205-1.760
+   tt_85      19.997  0.2152   0.2146  -0.046   0.7333     2.024 -0.0474  -0.0266   1.515-1.710   1.480-1.930
+   ss_-40     19.984  0.2525   0.2513  -0.163   0.9638     2.297 -0.0127  -0.0376   1.515-1.925   1.235-1.400
+   ss_85      19.992  0.2125   0.2111  -0.091   0.7277     1.950 -0.0466  -0.0595   1.555-1.745   1.510-1.565
+   ff_-40     19.994  0.2527   0.2522  -0.070   0.9783     2.478 -0.0145  -0.0167   1.440-1.855   1.180-2.120
+   ff_85      20.001  0.2162   0.2158  -0.014   0.7381     2.092 -0.0483  -0.0193   1.470-1.680   1.540-2.290
+   sf_-40     19.983  0.2786   0.2773  -0.176   0.9624     2.262 -0.0136  -0.0389   1.400-1.810   1.195-1.355
+   sf_85      19.992  0.2335   0.2319  -0.101   0.7276     1.928 -0.0468  -0.0613   1.435-1.635   1.465-1.520
+   fs_-40     19.988  0.2278   0.2270  -0.127   0.9773     2.519 -0.0134  -0.0402   1.555-1.965   1.365-1.560
+   fs_85      19.995  0.1962   0.1953  -0.063   0.7361     2.111 -0.0483  -0.0604   1.595-1.785   1.640-1.725
+   tt_27      19.994  0.2302   0.2296  -0.072   0.8266     2.156 -0.0260  -0.0233   1.495-1.795   1.350-1.850
 
 The budget of the trimmed mismatch and the remaining figures:
 
@@ -97,33 +97,33 @@ The budget of the trimmed mismatch and the remaining figures:
    line          budget  design  from
    quantisation    0.50   0.397  largest LSB x (1 + 3 sqrt(31) sigma_u) plus step error, design review R2
    vctrl           0.30   0.061  largest change of either output towards its far end of VCTRL
-   drift           0.80   0.415  largest 3-sigma drift between -40 C and 85 C, design review R3
+   drift           0.80   0.453  largest 3-sigma drift between -40 C and 85 C, design review R3
    comparator      0.26   0.260  the budget's figure; the comparator is not sized yet
    margin          0.14   0.140  the budget's figure
-   total           2.00   1.274  against the mismatch limit 2%
-   
-   untrimmed mismatch sigma 0.978% of ICP (worst run), 3 sigma 2.935%; systematic +0.035% at ff_85
+   total           2.00   1.311  against the mismatch limit 2%
+
+   untrimmed mismatch sigma 0.978% of ICP (worst run), 3 sigma 2.935%; systematic -0.176% at sf_-40
    drift sigma over untrimmed sigma 0.11 to 0.14
-   LSB 0.2302% of ICP at tt_27, 0.1962% to 0.2787% over the runs; sigma_u 2.518% at -40 C, 3 sqrt(31) sigma_u 0.421
-   estimated area 49877 um2 against 40000 um2 (kaot_cp_sink 2765, kaot_cp_source 6382, kaot_cp_trim 22255, kaot_cp_bias 3000, kaot_cp_switch 1500, kaot_cp_opamp 4000, x 1.25 routing)
+   LSB 0.2302% of ICP at tt_27, 0.1962% to 0.2786% over the runs; sigma_u 2.519% at -40 C, 3 sqrt(31) sigma_u 0.421
+   estimated area 49902 um2 against 40000 um2 (kaot_cp_sink 2785, kaot_cp_source 6382, kaot_cp_trim 22255, kaot_cp_bias 3000, kaot_cp_switch 1500, kaot_cp_opamp 4000, x 1.25 routing)
    off-switch leakage 11.160 pA with 5 mV across (largest run)
    static phase offset, Tref 10 ns, dt_on 200 ps (section 2.2 of the reference):
-     trimmed mismatch 1.134% of ICP: tau = 2.267 ps (the specification's 2%: 4.000 ps)
+     trimmed mismatch 1.171% of ICP: tau = 2.343 ps (the specification's 2%: 4.000 ps)
      leakage 0.0112 nA: tau = 0.00558 ps (the specification's 1 nA: 0.500 ps)
 
 The comparator and margin lines carry the budget's own figures, because the comparator is not sized yet and the margin is no error. The static phase offset of the trimmed mismatch adds the design's quantisation, VCTRL and drift figures to the comparator line. The off-switch leakage is the channel current of each steering switch with 5 mV across it. The model gives no junction leakage, because the device lines carry no drain area.
 
-The trim range has its least margin at fs -40 C, where 15 LSB are 3.417% of ICP against 3 sigma of 2.933% plus a systematic error of 0.005%. The sizing chose the least area that holds, and more gate area in the source mirror would widen that margin.
+The trim range has its least margin at fs -40 C, where 15 LSB are 3.417% of ICP against 3 sigma of 2.932% plus a systematic error of 0.127%. The sizing chose the least area that holds, and more gate area in the source mirror would widen that margin.
 
 Area
 ----
 
-The area condition is not met and stands in signoff/pending as kaot:miss:sizing_area. The trim's array dominates the estimate: every row of 0.6 um fingers carries its own bars and body tap, and the odd by odd array adds a dummy row above and below and a dummy unit at each end of every row, so its outline is about 20 times its gate area. Three unit shapes were tried on the chosen sink and source, with the other candidates as chosen, by evaluating the sizing's candidate conditions on the pass-1 figures of the run that wrote the committed sizes (commit feaf1be) and the area estimate of commit e72fc00:
+The area condition is not met and stands in signoff/pending as kaot:miss:sizing_area. The trim's array dominates the estimate: every row of 0.6 um fingers carries its own bars and body tap, and the odd by odd array adds a dummy row above and below and a dummy unit at each end of every row, so its outline is about 20 times its gate area. Three unit shapes were tried on the chosen sink and source, with the other candidates as chosen, by evaluating the sizing's candidate conditions on the pass-1 figures of the run that wrote the committed sizes (commit feaf1be) and the area estimate of commit e72fc00 (49877 um2 for the committed sizing then, 49902 um2 in the run of commit 72a1d93 above):
 
 ========================  ==============  =========================================================================
 unit (W x 2 fingers, L)   estimated area  conditions
 ========================  ==============  =========================================================================
-0.6 um, 20 um             49877 um2       every condition but the area holds (the committed sizing)
+0.6 um, 20 um             49902 um2       every condition but the area holds (the committed sizing)
 0.42 um, 20 um            47892 um2       R14 fails on the candidate figures: 15 LSB fall short of 3 sigma plus the 0.3% allowance
 0.42 um, 10 um            36685 um2       R2 fails: LSB 0.305% to 0.457%, sigma_u 4.1%, LSB (1 + 3 sqrt(31) sigma_u) up to 0.77%
 ========================  ==============  =========================================================================
