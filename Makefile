@@ -8,7 +8,7 @@ CONFIG := signoff/chargepump.toml
 timed = start=$$(date +%s); $(1); status=$$?; echo "stage $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 
 .PHONY: all test netlists layouts check-geometry signoff pytest pending env sink-dc sink-dc-flat sink-dc-short-cascode \
-	source-dc trim-dc model-range pelgrom pelgrom-check sizing sizing-check sizing-mc clean
+	source-dc trim-dc model-range pelgrom pelgrom-check sizing sizing-check sizing-mc bias-startup clean
 
 all: netlists layouts signoff
 
@@ -46,6 +46,12 @@ pelgrom-check: env $(VENV)/installed
 # systematic error at tt 27 C and -40 C; not part of test. Two ngspice runs at once, one thread each
 sizing-mc: env $(VENV)/installed
 	@$(call timed,$(PY) -m kaot.chargepump.montecarlo --build $(BUILD)/montecarlo,sizing-mc)
+
+# power-up transients of kaot_cp_bias with the sink, source and trim at every run, the operating
+# points from forced starts and the loop through IREF broken at VCASN; not part of test.
+# Two ngspice runs at once, one thread each
+bias-startup: env netlists
+	@$(call timed,$(PY) -m kaot.chargepump.startup --build $(BUILD)/bias-startup --netlists $(BUILD)/netlist,bias-startup)
 
 # the charge-pump sizing: sizing writes the sink, source, trim and switch entries of
 # kaot/chargepump/sizes.json, and sizing-check sizes again and fails when that file differs
