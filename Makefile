@@ -8,7 +8,7 @@ CONFIG := signoff/chargepump.toml
 timed = start=$$(date +%s); $(1); status=$$?; echo "stage $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 
 .PHONY: all test netlists layouts check-geometry signoff pytest pending env sink-dc sink-dc-flat sink-dc-short-cascode \
-	source-dc trim-dc model-range pelgrom pelgrom-check sizing sizing-check sizing-mc bias-startup clean
+	source-dc trim-dc model-range pelgrom pelgrom-check sizing sizing-check sizing-mc bias-startup refs-dc clean
 
 all: netlists layouts signoff
 
@@ -62,6 +62,11 @@ sizing: env $(VENV)/installed
 
 sizing-check: env $(VENV)/installed
 	@$(call timed,$(PY) -m kaot.chargepump.sizing --check --build $(BUILD)/sizing --jobs $(SIZING_JOBS),sizing-check)
+
+# saturation margins of the sink, source and trim on their schematics with the cascode gates that
+# kaot_cp_bias makes, at the runs of the sizing, against the sizing's windows; two ngspice runs at once
+refs-dc: env netlists
+	@$(call timed,$(PY) -m kaot.chargepump.refs --netlists $(BUILD)/netlist --build $(BUILD)/refs-dc --jobs 2,refs-dc)
 
 pytest: $(VENV)/installed
 	@$(call timed,$(PY) -m pytest -q,pytest)

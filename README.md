@@ -23,6 +23,7 @@ KAOT is a Python layout library for SKY130 thick-oxide analog design. Its primit
 | `make sizing-check` | the sizing again, failing when kaot/chargepump/sizes.json differs from its result; `make test` runs it |
 | `make sizing-mc` | the fixed-seed Monte Carlo of the sized current path and of one trim-unit pair against the sizing's predictions (see the sizing Monte Carlo document) |
 | `make bias-startup` | the power-up transients of kaot_cp_bias with the sink, source and trim at every run, with the supply ramped in 1 us and 100 us and IBIAS present from the start or 10 us late, its settling times against 50 us, and its operating points from forced starts |
+| `make refs-dc` | the saturation margin of every mirror, cascode and trim unit of the sink, source and trim on their schematics, with the cascode gates that kaot_cp_bias makes, at VCTRL = 0.8, 1.65 and 2.5 V and codes 0, 16 and 31 at the sizing's eleven runs, and those gates against the sizing's windows |
 | `make model-range` | one run at each edge of the kit's model bins for both thick-oxide devices, the source of the width and length limits in kaot/tech/rules.py |
 
 The corners keep the kit's names. Note that in this kit's model files the fs section is slow N and fast P for nfet_g5v0d10v5 and pfet_g5v0d10v5, the opposite of its header comment.
