@@ -1,4 +1,5 @@
 from kaot.calibration.ctest import NAME as CTEST, Ctest
+from kaot.chargepump.bias import NAME as BIAS, Bias
 from kaot.chargepump.sink import NAME as SINK, Sink
 from kaot.chargepump.source import NAME as SOURCE, Source
 from kaot.chargepump.trim import NAME as TRIM, Trim
@@ -6,7 +7,7 @@ from kaot.comparator.latch import NAME as LATCH, Latch
 
 # every built cell, with the key of its entry in the sizes file
 CELLS = {SINK: (Sink, "sink"), SOURCE: (Source, "source"), TRIM: (Trim, "trim"), CTEST: (Ctest, "ctest"),
-         LATCH: (Latch, "latch")}
+         LATCH: (Latch, "latch"), BIAS: (Bias, "bias")}
 
 # the ccm_, bin_, xcp_ and ring_ subcells that the geometry check must find in each built cell
 CHECKED_SUBCELLS = {name: dict(cell.checked_subcells) for name, (cell, _) in CELLS.items()}

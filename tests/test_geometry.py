@@ -12,6 +12,7 @@ import pytest
 from kaot import build, cells, geometry
 from kaot.calibration.ctest import NAME as CTEST
 from kaot.cells import CHECKED_SUBCELLS
+from kaot.chargepump.bias import NAME as BIAS
 from kaot.chargepump.sink import NAME as SINK, Sink
 from kaot.chargepump.source import NAME as SOURCE
 from kaot.chargepump.trim import NAME as TRIM
@@ -669,7 +670,8 @@ def test_missing_top_cell_fails(tmp_path):
 
 def test_every_built_cell_states_its_checked_subcells():
     assert CHECKED_SUBCELLS == {SINK: {"ccm_": 1, "ring_": 1}, SOURCE: {"ccm_": 1, "ring_": 1},
-                                TRIM: {"bin_": 1, "ring_": 2}, CTEST: {}, LATCH: {"xcp_": 2, "ring_": 2}}
+                                TRIM: {"bin_": 1, "ring_": 2}, CTEST: {}, LATCH: {"xcp_": 2, "ring_": 2},
+                                BIAS: {"ring_": 2}}
     assert list(CHECKED_SUBCELLS) == list(cells.CELLS)
 
 
@@ -710,7 +712,8 @@ def test_array_with_a_renamed_prefix_fails(sink_build, tmp_path, capsys):
     (SOURCE, "ring_", "rng_", f"0 ring_ subcells in the GDS, but {SOURCE} states 1"),
     (TRIM, "ring_psub", "rng_psub", f"1 ring_ subcell in the GDS, but {TRIM} states 2"),
     (LATCH, "xcp_n", "xp_n", f"1 xcp_ subcell in the GDS, but {LATCH} states 2"),
-], ids=["sink_ccm", "source_ring", "trim_ring", "latch_xcp"])
+    (BIAS, "ring_nwell", "rng_nwell", f"1 ring_ subcell in the GDS, but {BIAS} states 2"),
+], ids=["sink_ccm", "source_ring", "trim_ring", "latch_xcp", "bias_ring"])
 def test_subcell_with_a_renamed_prefix_fails(sink_build, tmp_path, cell, prefix, other, text):
     renamed_case(sink_build, tmp_path, cell, prefix, other)
     assert check_cell(tmp_path, cell)[0] == [text]

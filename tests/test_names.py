@@ -1,10 +1,13 @@
 import pytest
 
+from kaot.chargepump.bias import PARTS as BIAS_PARTS, Bias
 from kaot.primitives.base import NAME_LIMIT, cell_name, check_name, device_code
 from kaot.primitives.mirror import Mirror
 from kaot.primitives.mos import Mos
 from kaot.primitives.ring import Ring
 from kaot.primitives.row import DEVICES
+from kaot.tech.rules import GRID
+from tests.conftest import size_grid
 
 
 def mirror(**changes):
@@ -109,3 +112,20 @@ def test_drains_differing_in_case_give_names_differing_beyond_case():
     upper, lower = mirror(drains=["BIAS", "OUT"]), mirror(drains=["bias", "out"])
     assert upper.cellname.lower() != lower.cellname.lower()
     assert mirror(drains=["Xa", "XB"]).cellname.lower() != mirror(drains=["XA", "XB"]).cellname.lower()
+
+
+def test_every_bias_size_changes_the_ring_block_names():
+    # both ring blocks of the bias are named from every size, so two sizes never share a block name
+    def names(sizes):
+        cell = Bias(sizes)
+        return {cell._block_name(kind) for kind in ("nwell", "psub")}
+
+    first = names(size_grid("bias")["smallest"])
+    assert len(first) == 2
+    for name in first:
+        assert check_name(name) == name and name.startswith("kaot_cp_bias_")
+    for part in BIAS_PARTS:
+        for key, step in (("w", GRID.nm), ("l", GRID.nm), ("fingers", 1)):
+            sizes = size_grid("bias")["smallest"]
+            sizes[part][key] += step
+            assert not first & names(sizes), (part, key)

@@ -3,6 +3,7 @@ import klayout.db as kdb
 import pytest
 
 from kaot.calibration.ctest import Ctest
+from kaot.chargepump.bias import Bias
 from kaot.chargepump.sink import Sink
 from kaot.chargepump.source import Source
 from kaot.chargepump.trim import Trim
@@ -29,7 +30,7 @@ KEEP = {
 }
 
 # each cell and the grid of sizes it is built at
-GRIDS = [(Sink, "sink"), (Source, "source"), (Trim, "trim"), (Latch, "latch"), (Ctest, "mim")]
+GRIDS = [(Sink, "sink"), (Source, "source"), (Trim, "trim"), (Latch, "latch"), (Ctest, "mim"), (Bias, "bias")]
 BUILDS = [(cell, grid, case) for cell, grid in GRIDS for case in sorted(size_grid(grid))]
 
 

@@ -4,6 +4,7 @@ from pathlib import Path
 
 import pytest
 
+from kaot.chargepump.bias import Bias
 from kaot.chargepump.sink import Sink
 from kaot.chargepump.source import Source
 from kaot.chargepump.trim import Trim
@@ -24,7 +25,7 @@ REFUSED = [LOW + STEP, HIGH - STEP]
 REFUSALS = json.loads((CASES / "pfet_band_refusals.json").read_text())
 
 # parts of a cell's sizes that are drawn in pfets without naming the device
-PFET_PARTS = ("pmos", "unit", "switch", "inverter_p")
+PFET_PARTS = ("pmos", "unit", "switch", "inverter_p", "p_level", "p_replica")
 
 
 def smallest(grid):
@@ -58,6 +59,8 @@ PFET_GENERATORS.update({
     "trim_switch": (cell(Trim, "trim", "switch"), "switch."),
     "trim_inverter_p": (cell(Trim, "trim", "inverter_p"), "inverter_p."),
     "latch_pmos": (cell(Latch, "latch", "pmos"), ""),
+    "bias_p_level": (cell(Bias, "bias", "p_level"), "p_level."),
+    "bias_p_replica": (cell(Bias, "bias", "p_replica"), "p_replica."),
 })
 
 NFET_GENERATORS = dict(primitives(N))
@@ -66,6 +69,11 @@ NFET_GENERATORS.update({
     "sink_cascode": cell(Sink, "sink", "cascode"),
     "trim_inverter_n": cell(Trim, "trim", "inverter_n"),
     "latch_nmos": cell(Latch, "latch", "nmos"),
+    "bias_copy": cell(Bias, "bias", "copy"),
+    "bias_n_level": cell(Bias, "bias", "n_level"),
+    "bias_n_replica": cell(Bias, "bias", "n_replica"),
+    "bias_opamp_copy": cell(Bias, "bias", "opamp_copy"),
+    "bias_opamp_cascode": cell(Bias, "bias", "opamp_cascode"),
 })
 
 

@@ -4,8 +4,9 @@ import numpy as np
 from laygo2.object.database import Design
 from laygo2.object.physical import Rect
 
-from kaot.primitives.base import Primitive, cell_name
+from kaot.primitives.base import cell_name
 from kaot.primitives.binary import Binary
+from kaot.primitives.block import Block
 from kaot.primitives.mos import Mos
 from kaot.primitives.ring import INNER, Ring
 from kaot.route import coordinate, first_track, horizontal_link, label, row_index, track_above
@@ -56,23 +57,6 @@ def _track(pin):
 
 def _tracks(size):
     return tuple(int(v) // TRACK for v in size)
-
-
-class Block(Primitive):
-    """a placed and routed group drawn as one subcell, with the pins given"""
-
-    def __init__(self, cellname, design, pins, size):
-        self.cellname = cellname
-        self.ports = tuple(pins)
-        self._parts = (design, pins, size)
-
-    def draw(self):
-        design, pins, size = self._parts
-        elements = {f"e{k}": obj for k, (_, obj) in enumerate(design.items())}
-        return elements, dict(pins), size
-
-    def devices(self):
-        return []
 
 
 class Trim:

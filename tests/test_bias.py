@@ -1,0 +1,255 @@
+import copy
+import json
+import re
+from pathlib import Path
+
+import klayout.db as kdb
+import pytest
+
+from kaot.chargepump.bias import NAME, PARTS, PORTS, Bias
+from kaot.geometry import check_cell
+from kaot.primitives.row import latchup_rule, max_width
+from kaot.sizes import load_sizes
+from kaot.tech import rules
+from kaot.tech.layers import LABEL
+from kaot.tech.rules import RuleError
+from tests.gds import labels_of
+from tests.test_mos import parse_devices
+
+CASES = Path(__file__).parent / "cases"
+GRID = json.loads((CASES / "bias_size_grid.json").read_text())
+PFETS = ("p_level", "p_replica")
+NFETS = ("copy", "n_level", "n_replica", "opamp_copy", "opamp_cascode")
+
+# the schematic: instance, nodes (drain, gate, source, body) and part
+LINES = [
+    ("XCOPY", "VCASP IREF VSS VSS", "copy"),
+    ("XLEVELP", "XP VCASP VDD VDD", "p_level"),
+    ("XREPLICAP", "VCASP VCASP XP VDD", "p_replica"),
+    ("XLEVELPN", "XPN VCASP VDD VDD", "p_level"),
+    ("XREPLICAPN", "VCASN VCASP XPN VDD", "p_replica"),
+    ("XREPLICAN", "VCASN VCASN XN VSS", "n_replica"),
+    ("XLEVELN", "XN VCASN VSS VSS", "n_level"),
+    ("XOPAMP", "XO IREF VSS VSS", "opamp_copy"),
+    ("XOPAMPCAS", "IOPAMP VCASN XO VSS", "opamp_cascode"),
+]
+
+
+def small():
+    return copy.deepcopy(GRID["smallest"])
+
+
+def device(part):
+    return "pfet_g5v0d10v5" if part in PFETS else "nfet_g5v0d10v5"
+
+
+def um(nm):
+    return f"{nm / 1000:.4f}".rstrip("0").rstrip(".")
+
+
+def top_lines(spice):
+    top = spice[spice.index(f".subckt {NAME} "):spice.index(f".ends {NAME}")]
+    return top.splitlines()
+
+
+@pytest.fixture(scope="module")
+def committed_layout(grid_builds):
+    cell, folder, gds = grid_builds(Bias)
+    layout = kdb.Layout()
+    layout.read(str(gds))
+    return cell, folder, layout
+
+
+# schematic
+
+def test_ports():
+    cell = Bias(small())
+    assert cell.ports == PORTS == ("VDD", "VSS", "IREF", "VCASN", "VCASP", "IOPAMP")
+    assert top_lines(cell.spice())[0] == f".subckt {NAME} VDD VSS IREF VCASN VCASP IOPAMP"
+
+
+@pytest.mark.parametrize("case", sorted(GRID))
+def test_device_lines(case):
+    sizes = GRID[case]
+    cell = Bias(sizes)
+    spice = cell.spice()
+    assert top_lines(spice)[1:] == [f"{name} {nodes} {cell.parts[part].cellname}" for name, nodes, part in LINES]
+
+    # each part's subcircuit holds its one kit device with mult and m both the fingers
+    for part in PARTS:
+        size = sizes[part]
+        name = cell.parts[part].cellname
+        body = spice[spice.index(f".subckt {name} "):spice.index(f".ends {name}")].splitlines()
+        assert body == [f".subckt {name} D G S B",
+                        f"XM0 D G S B sky130_fd_pr__{device(part)} W={um(size['w'])} L={um(size['l'])} "
+                        f"mult={size['fingers']} m={size['fingers']}"]
+
+
+def test_committed_sizes_follow_the_file():
+    sizes = load_sizes()["bias"]
+    cell = Bias()
+    assert cell.sizes == sizes
+    found = set(parse_devices(cell.spice()))
+    assert found == {(device(part), sizes[part]["w"] / 1000, sizes[part]["l"] / 1000, sizes[part]["fingers"])
+                     for part in PARTS}
+
+
+# layout
+
+def expected_subcells(cell):
+    return sorted([cell.nwell_ring.cellname, cell.psub_ring.cellname])
+
+
+def test_committed_geometry(committed_layout):
+    cell, folder, _ = committed_layout
+    assert check_cell(folder, cell.name) == ([], expected_subcells(cell))
+
+
+def test_port_labels(committed_layout):
+    cell, _, layout = committed_layout
+    top = labels_of(layout, layout.cell(cell.name))
+    assert set(top) == set(PORTS)
+    assert top["VDD"] == top["VSS"] == LABEL["met1"]
+    assert top["IREF"] == top["VCASN"] == top["VCASP"] == LABEL["met3"]
+    assert top["IOPAMP"] == LABEL["met2"]
+
+
+def test_each_ring_guards_its_own_block(committed_layout):
+    # the top cell places two blocks and no device, each block a ring with the devices of its kind
+    cell, _, layout = committed_layout
+    top = layout.cell(cell.name)
+    placed = [layout.cell(instance.cell_index).name for instance in top.each_inst()]
+    assert len(placed) == 2 and all(name.startswith(f"{NAME}_") for name in placed)
+    kinds = {}
+    for instance in top.each_inst():
+        block = layout.cell(instance.cell_index)
+        children = [layout.cell(child.cell_index).name for child in block.each_inst()]
+        rings = [name for name in children if name.startswith("ring_")]
+        assert len(rings) == 1, block.name
+        kind = rings[0].split("_")[1]
+        devices = {name for name in children if name.startswith("mos_")}
+        assert devices and {name.split("_")[1] for name in devices} == {"p" if kind == "nwell" else "n"}
+        kinds[kind] = devices
+    parts = {part: mos.cellname for part, mos in cell.parts.items()}
+    assert kinds["nwell"] == {parts[part] for part in PFETS}
+    assert kinds["psub"] == {parts[part] for part in NFETS}
+
+
+@pytest.mark.parametrize("case", sorted(GRID))
+def test_size_grid_builds(case, grid_builds):
+    cell, folder, gds = grid_builds(Bias, "bias", case)
+    assert check_cell(folder, cell.name) == ([], expected_subcells(cell))
+    layout = kdb.Layout()
+    layout.read(str(gds))
+    assert [top.name for top in layout.top_cells()] == [cell.name]
+    assert set(labels_of(layout, layout.cell(cell.name))) == set(PORTS)
+
+
+def test_size_grid_spans_the_legal_range():
+    assert len(GRID) >= 6
+    for part in PARTS:
+        sizes = [case[part] for case in GRID.values()]
+        assert min(size["w"] for size in sizes) == rules.MODEL_W_MIN.nm, part
+        assert max(size["w"] for size in sizes) == max_width(device(part)), part
+        assert min(size["l"] for size in sizes) == rules.GATE_LENGTH_MV.nm, part
+        assert max(size["l"] for size in sizes) == rules.MODEL_L_MAX.nm, part
+        assert any(size["l"] % (2 * rules.GRID.nm) for size in sizes), part
+        fingers = {size["fingers"] for size in sizes}
+        assert 1 in fingers and max(fingers) >= 10, part
+    for part in PFETS:
+        lengths = {case[part]["l"] for case in GRID.values()}
+        assert {rules.PFET_L_BAND_LOW.nm, rules.PFET_L_BAND_HIGH.nm} <= lengths, part
+    assert any(rules.PFET_L_BAND_LOW.nm < case[part]["l"] < rules.PFET_L_BAND_HIGH.nm
+               for case in GRID.values() for part in NFETS)
+
+
+# refusals
+
+@pytest.mark.parametrize("part", PFETS)
+@pytest.mark.parametrize("length", [rules.PFET_L_BAND_LOW.nm + rules.GRID.nm, 2000,
+                                    rules.PFET_L_BAND_HIGH.nm - rules.GRID.nm])
+def test_pfet_length_in_the_band_refused(part, length):
+    sizes = small()
+    sizes[part]["l"] = length
+    with pytest.raises(RuleError, match=rf"^{part}\.l: l = {length} nm .*pfet impact ionisation"):
+        Bias(sizes)
+
+
+@pytest.mark.parametrize("part", PFETS)
+@pytest.mark.parametrize("length", [rules.PFET_L_BAND_LOW.nm, rules.PFET_L_BAND_HIGH.nm])
+def test_pfet_length_at_the_band_edges_accepted(part, length):
+    sizes = small()
+    sizes[part]["l"] = length
+    Bias(sizes)
+
+
+@pytest.mark.parametrize("part", NFETS)
+def test_band_applies_to_pfets_only(part):
+    sizes = small()
+    for length in (rules.PFET_L_BAND_LOW.nm + rules.GRID.nm, 2000, rules.PFET_L_BAND_HIGH.nm - rules.GRID.nm):
+        sizes[part]["l"] = length
+        Bias(sizes)
+
+
+@pytest.mark.parametrize("part", PARTS)
+def test_length_limits(part):
+    sizes = small()
+    sizes[part]["l"] = rules.GATE_LENGTH_MV.nm - rules.GRID.nm
+    with pytest.raises(RuleError, match=rf"^{part}\.l: .*poly\.13"):
+        Bias(sizes)
+    sizes[part]["l"] = rules.MODEL_L_MAX.nm + rules.GRID.nm
+    with pytest.raises(RuleError, match=rf"^{part}\.l: .*model bins"):
+        Bias(sizes)
+
+
+@pytest.mark.parametrize("part", PARTS)
+def test_width_limits(part):
+    sizes = small()
+    sizes[part]["w"] = rules.MODEL_W_MIN.nm - rules.GRID.nm
+    with pytest.raises(RuleError, match=rf"^{part}\.w: .*model bins"):
+        Bias(sizes)
+    bound = max_width(device(part))
+    sizes[part]["w"] = bound + rules.GRID.nm
+    with pytest.raises(RuleError, match=rf"^{part}\.w: .*{re.escape(latchup_rule(device(part)).name)}"):
+        Bias(sizes)
+    sizes[part]["w"] = bound
+    Bias(sizes)
+
+
+def test_off_grid_size_refused():
+    sizes = small()
+    sizes["n_replica"]["w"] = 1002
+    with pytest.raises(RuleError, match=r"^n_replica\.w, l: .*x\.1b"):
+        Bias(sizes)
+
+
+@pytest.mark.parametrize("part", PARTS)
+def test_no_fingers_refused(part):
+    sizes = small()
+    sizes[part]["fingers"] = 0
+    with pytest.raises(RuleError, match=rf"^{part}\.fingers: "):
+        Bias(sizes)
+
+
+@pytest.mark.parametrize("part", PARTS)
+def test_sizes_missing_a_part_refused(part):
+    sizes = small()
+    del sizes[part]
+    with pytest.raises(RuleError, match=rf"^sizes: {NAME} needs {part}(,| each)"):
+        Bias(sizes)
+
+
+@pytest.mark.parametrize("part", PARTS)
+@pytest.mark.parametrize("key", ["w", "l", "fingers"])
+def test_sizes_missing_a_key_refused(part, key):
+    sizes = small()
+    del sizes[part][key]
+    with pytest.raises(RuleError, match=rf"^sizes: {NAME} needs {part}(,| each)"):
+        Bias(sizes)
+
+
+def test_garbled_part_refused():
+    sizes = small()
+    sizes["copy"] = [420, 500, 1]
+    with pytest.raises(RuleError, match=rf"^sizes: {NAME} needs copy, "):
+        Bias(sizes)
