@@ -8,7 +8,7 @@ CONFIG := signoff/chargepump.toml
 timed = start=$$(date +%s); $(1); status=$$?; echo "stage $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 
 .PHONY: all test netlists layouts check-geometry signoff pytest pending env sink-dc sink-dc-flat sink-dc-short-cascode \
-	source-dc trim-dc model-range pelgrom pelgrom-check sizing sizing-check sizing-mc bias-startup refs-dc clean
+	source-dc trim-dc model-range pelgrom pelgrom-check sizing sizing-check sizing-mc bias-startup refs-dc refs-mc clean
 
 all: netlists layouts signoff
 
@@ -53,6 +53,11 @@ sizing-mc: env $(VENV)/installed
 bias-startup: env netlists
 	@$(call timed,$(PY) -m kaot.chargepump.startup --build $(BUILD)/bias-startup --netlists $(BUILD)/netlist,bias-startup)
 
+# Monte Carlo of IUP - IDN through the built bias, sink, source and trim at code 16, against the same
+# predictions; not part of test. One ngspice run of 100 copies, one thread
+refs-mc: env netlists
+	@$(call timed,$(PY) -m kaot.chargepump.montecarlo --refs --netlists $(BUILD)/netlist --build $(BUILD)/refs-mc,refs-mc)
+
 # the charge-pump sizing: sizing writes the sink, source, trim and switch entries of
 # kaot/chargepump/sizes.json, and sizing-check sizes again and fails when that file differs
 SIZING_JOBS ?= 2
@@ -91,10 +96,13 @@ SOURCE_FIGURES := vdd_v vcasp_v iout_0p8_ua iout_1p65_ua iout_2p5_ua change_0p8_
 	mirror_margin_2p5_v mirror_margin_1p65_v reference_margin_v cascode_margin_2p5_v \
 	rout_mohm rout_estimate_mohm compliance_v
 TRIM_CODES := $(shell seq -w 0 31)
-TRIM_FIGURES := vdd_v vbp_v vxb_v $(foreach code,$(TRIM_CODES),iout_c$(code)_na) \
-	$(foreach code,$(filter-out 00,$(TRIM_CODES)),step_c$(code)_na step_c$(code)_pct) \
+TRIM_FIGURES := vdd_v vbp_v vcasp_v vcasn_v vtrim_c00_v vtrim_c31_v idn_na \
+	$(foreach code,$(TRIM_CODES),iup_c$(code)_na iout_c$(code)_na) \
+	$(foreach code,$(filter-out 00,$(TRIM_CODES)),step_c$(code)_na step_c$(code)_pct) balance_c16_pct \
 	margin_b0_v margin_b1_v margin_b2_v margin_b3_v margin_b4_v drop_b0_mv drop_b1_mv drop_b2_mv drop_b3_mv drop_b4_mv \
-	unit_vth_v mirror_vth_v unit_hand_na unit_ratio
+	unit_vth_v mirror_vth_v mirror_id_na unit_hand_na unit_ratio \
+	cascode_vtrim_2p5_v cascode_vout_2p5_v cascode_vcasp_2p5_v cascode_vds_2p5_v cascode_vdsat_2p5_v \
+	cascode_margin_2p5_v iup_c16_2p5_na
 MODELS = $$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice
 
 # lines by which ngspice reports a failed deck, which it still ends with exit status 0

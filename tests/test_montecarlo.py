@@ -241,3 +241,136 @@ def test_plan_with_a_repeated_seed_or_too_few_samples_fails():
     with pytest.raises(mc.MonteCarloError, match="pairs"):
         mc.Plan(unit_pairs=99).check()
     mc.Plan(seeds=(1, 2, 3, 4), samples_per_deck=25, unit_pairs=100).check()
+
+
+# the built cells' deck
+
+NETLISTS = {cell: f"/build/netlist/{cell}.spice" for cell in mc.REFS_CELLS}
+
+
+def refs_output(copies=3, drop=None, swap=None, up="2.010000e-05", dn="1.990000e-05"):
+    lines = ["Circuit: charge-pump references Monte Carlo"]
+    for name in mc.refs_names(copies):
+        if name == drop:
+            continue
+        value = up if name.startswith("iup") else dn
+        lines.append(swap if name == (swap and swap.split()[0]) else f"{name} = {value}")
+    return "\n".join(lines) + "\n"
+
+
+def test_refs_deck_conditions():
+    deck = mc.refs_deck(NETLISTS, 3.3, 5301, 4, 20.0, MODELS)
+    lines = deck.splitlines()
+    assert lines[1] == f".lib {MODELS} tt_mm"
+    assert ".option seed=5301" in lines and ".temp 27" in lines
+    assert "set num_threads=1" in lines
+    assert not re.search(r"\breset\b", deck, re.I)
+    assert not re.search(r"\balter", deck, re.I)
+    assert [line for line in lines if line.startswith(".include")] == [
+        f".include {NETLISTS[cell]}" for cell in ("kaot_cp_bias", "kaot_cp_sink", "kaot_cp_source", "kaot_cp_trim")]
+    first, second = [number for number, line in enumerate(lines) if line == "op"]
+    assert "option temp=-40" in lines[first:second]
+    for name in mc.refs_names(4):
+        assert f"print {name}" in lines
+
+
+def test_refs_deck_holds_separate_copies_at_code_16():
+    lines = mc.refs_deck(NETLISTS, 3.3, 5301, 3, 20.0, MODELS).splitlines()
+    for index in range(3):
+        name = f"{index:03d}"
+        for line in (f"xbias{name} vdd 0 iref{name} vcasn{name} vcasp{name} iop{name} kaot_cp_bias",
+                     f"xsink{name} iref{name} vcasn{name} dn{name} vbp{name} 0 kaot_cp_sink",
+                     f"xsource{name} vbp{name} vcasp{name} up{name} trim{name} vdd kaot_cp_source",
+                     f"xtrim{name} vdd 0 vbp{name} vdd 0 0 0 0 trim{name} kaot_cp_trim",
+                     f"ibias{name} vdd iref{name} 20u", f"viop{name} iop{name} 0 2.3",
+                     f"vup{name} up{name} 0 1.65", f"vdn{name} dn{name} 0 1.65"):
+            assert line in lines
+    instances = [line.split()[0] for line in lines if line.startswith("x")]
+    assert len(instances) == len(set(instances)) == 12
+
+
+def test_refs_deck_without_a_netlist_fails():
+    netlists = dict(NETLISTS)
+    del netlists["kaot_cp_bias"]
+    with pytest.raises(mc.MonteCarloError, match="kaot_cp_bias"):
+        mc.refs_deck(netlists, 3.3, 5301, 3, 20.0, MODELS)
+
+
+def test_refs_output_is_read_by_copy():
+    figures = mc.figures_of(refs_output(), mc.refs_names(3))
+    samples = mc.refs_samples(figures, 3)
+    assert samples[mc.NOMINAL] == pytest.approx([1.0, 1.0, 1.0])
+    assert samples[mc.COLD] == pytest.approx([1.0, 1.0, 1.0])
+
+
+def test_refs_missing_copy_fails():
+    with pytest.raises(spice.SpiceError, match="idn_r002_tm40"):
+        mc.figures_of(refs_output(drop="idn_r002_tm40"), mc.refs_names(3))
+
+
+@pytest.mark.parametrize("line", ["iup_r001_t27 = 2.01e-05 uA", "iup_r001_t27 = -", "iup_r001_t27 = 0.000000e+00"])
+def test_refs_garbled_copy_fails(line):
+    with pytest.raises((spice.SpiceError, mc.MonteCarloError), match="iup_r001_t27"):
+        mc.figures_of(refs_output(swap=line), mc.refs_names(3))
+
+
+def test_refs_empty_output_fails():
+    with pytest.raises(spice.SpiceError):
+        mc.figures_of("", mc.refs_names(3))
+
+
+def spread(sigma, mean=0.0, count=100):
+    # alternate signs give a standard deviation of half * sqrt(count / (count - 1))
+    half = sigma / math.sqrt(count / (count - 1))
+    return [mean + half, mean - half] * (count // 2)
+
+
+@pytest.mark.parametrize("ratio, holds", [(1.199, True), (1.201, False), (0.801, True), (0.799, False)])
+def test_refs_sigma_just_inside_and_past_20_pct(ratio, holds):
+    predicted = {mc.NOMINAL: SimpleNamespace(sigma_pct=0.8, sys_pct=0.0),
+                 mc.COLD: SimpleNamespace(sigma_pct=1.0, sys_pct=0.0)}
+    samples = {mc.NOMINAL: spread(0.8 * ratio), mc.COLD: spread(1.0)}
+    figures, comparisons = mc.judge_spread(predicted, samples, "refs_")
+    held = {item.name: item.holds for item in comparisons}
+    assert figures["refs_mc_sigma_pct_tt_27"] == pytest.approx(0.8 * ratio)
+    assert held == {"refs_sigma at tt_27": holds, "refs_mean at tt_27": True,
+                    "refs_sigma at tt_-40": True, "refs_mean at tt_-40": True}
+
+
+@pytest.mark.parametrize("offset, holds", [(0.299, True), (0.301, False), (-0.299, True), (-0.301, False)])
+def test_refs_mean_just_inside_and_past_3_errors(offset, holds):
+    # a sigma of 1 over 100 copies gives a standard error of 0.1
+    predicted = {key: SimpleNamespace(sigma_pct=1.0, sys_pct=-0.1) for key in mc.TAGS}
+    samples = {mc.NOMINAL: spread(1.0), mc.COLD: spread(1.0, -0.1 + offset)}
+    _, comparisons = mc.judge_spread(predicted, samples, "refs_")
+    held = {item.name: item.holds for item in comparisons}
+    assert held["refs_mean at tt_-40"] is holds
+    assert held["refs_mean at tt_27"] is True
+    assert held["refs_sigma at tt_-40"] is True
+
+
+def test_refs_judge_without_a_run_or_with_too_few_copies_fails():
+    predicted = {key: SimpleNamespace(sigma_pct=1.0, sys_pct=0.0) for key in mc.TAGS}
+    with pytest.raises(mc.MonteCarloError, match="tt_-40"):
+        mc.judge_spread(predicted, {mc.NOMINAL: spread(1.0)}, "refs_")
+    with pytest.raises(mc.MonteCarloError):
+        mc.judge_spread(predicted, {key: spread(1.0, count=98) for key in mc.TAGS}, "refs_")
+
+
+def test_refs_without_netlists_fails(tmp_path):
+    (tmp_path / "kaot_cp_sink.spice").write_text("* sink\n")
+    with pytest.raises(mc.MonteCarloError, match="kaot_cp_bias"):
+        mc.measure_refs({}, None, None, tmp_path / "build", tmp_path)
+    with pytest.raises(mc.MonteCarloError, match="copies"):
+        mc.measure_refs({}, None, None, tmp_path / "build", tmp_path, copies=99)
+
+
+def test_main_refs_names_the_failing_comparison(monkeypatch, capsys):
+    predicted = {key: SimpleNamespace(sigma_pct=1.0, sys_pct=0.0) for key in mc.TAGS}
+    samples = {mc.NOMINAL: spread(1.0), mc.COLD: spread(1.3)}
+    monkeypatch.setattr(mc, "measure_refs", lambda *args: (predicted, samples))
+    assert mc.main(["--refs"]) == 1
+    captured = capsys.readouterr()
+    assert "refs_sigma at tt_-40" in captured.err
+    assert "refs_sigma at tt_27" not in captured.err
+    assert re.search(r"^refs_mc_sigma_pct_tt_-40 = 1\.3$", captured.out, re.M)

@@ -29,7 +29,14 @@ JOBS = 2
 SIGMA_AGREEMENT = 0.2
 MEAN_ERRORS = 3
 
-SAMPLE = re.compile(r"^(iup|idn|ia|ib)_(s|p)(\d+)_(\w+)$")
+# the built cells wired as in kaot_cp, one deck of REFS_COPIES copies with its own seed
+REFS_CELLS = ("kaot_cp_bias", "kaot_cp_sink", "kaot_cp_source", "kaot_cp_trim")
+REFS_SEED = 5301
+REFS_COPIES = 100
+# until kaot_cp_opamp exists, the bias's op-amp current is sunk by an ideal source this far below VDD
+IOPAMP_BELOW_VDD = 1.0
+
+SAMPLE = re.compile(r"^(iup|idn|ia|ib)_(s|p|r)(\d+)_(\w+)$")
 
 
 class MonteCarloError(ValueError):
@@ -106,6 +113,47 @@ def unit_deck(unit, vdd, seed, pairs, vbp, vdrain, models=None):
     return "\n".join(lines + [".control", *control, ".endc", ".end", ""])
 
 
+def refs_names(copies):
+    return [f"{side}_r{index:03d}_{tag}" for tag in TAGS.values() for index in range(copies) for side in ("iup", "idn")]
+
+
+def refs_deck(netlists, vdd, seed, copies, icp_ua, models=None):
+    """copies of the built bias, sink, source and trim at code 16, read at 27 C and again at -40 C
+
+    netlists maps each cell of REFS_CELLS to its netlist file. Each copy has its own IBIAS and its
+    own 1.65 V sources on the source's and the sink's OUT, and the bias makes its cascode gates.
+    """
+    models = models or spice.models()
+    missing = [cell for cell in REFS_CELLS if cell not in netlists]
+    if missing:
+        raise MonteCarloError(f"no netlist of {', '.join(missing)}")
+    run = Run(CORNER, vdd, 27)
+    # a TRIM input is a node, so a set bit goes to vdd and a clear one to ground
+    code = " ".join("vdd" if BALANCED >> bit & 1 else "0" for bit in reversed(range(BITS)))
+    lines = header(f"charge-pump references Monte Carlo, written by {PROGRAM}", run, seed, models)
+    lines += [f".include {Path(netlists[cell]).resolve()}" for cell in REFS_CELLS]
+    for index in range(copies):
+        name = f"{index:03d}"
+        lines += [f"xbias{name} vdd 0 iref{name} vcasn{name} vcasp{name} iop{name} kaot_cp_bias",
+                  f"xsink{name} iref{name} vcasn{name} dn{name} vbp{name} 0 kaot_cp_sink",
+                  f"xsource{name} vbp{name} vcasp{name} up{name} trim{name} vdd kaot_cp_source",
+                  f"xtrim{name} vdd 0 vbp{name} {code} trim{name} kaot_cp_trim",
+                  f"ibias{name} vdd iref{name} {icp_ua:g}u", f"viop{name} iop{name} 0 {vdd - IOPAMP_BELOW_VDD:g}",
+                  f"vup{name} up{name} 0 {VCTRL_MID:g}", f"vdn{name} dn{name} 0 {VCTRL_MID:g}"]
+
+    # only option temp changes the circuit, so the cold point keeps the same draws
+    control = ["set num_threads=1"]
+    for key, tag in TAGS.items():
+        if key == COLD:
+            control.append(f"option temp={temperature(COLD):g}")
+        control.append("op")
+        for index in range(copies):
+            name = f"{index:03d}"
+            control += printed(f"iup_r{name}_{tag}", f"abs(i(vup{name}))")
+            control += printed(f"idn_r{name}_{tag}", f"abs(i(vdn{name}))")
+    return "\n".join(lines + [".control", *control, ".endc", ".end", ""])
+
+
 def temperature(key):
     return float(key.rsplit("_", 1)[1])
 
@@ -127,10 +175,14 @@ def figures_of(text, names):
     return figures
 
 
-def core_samples(figures, indices):
+def core_samples(figures, indices, kind="s"):
     """100 (IUP - IDN) / ICP of each sample in %, by run key"""
-    return {key: [mismatch_pct(figures[f"iup_s{index:03d}_{tag}"], figures[f"idn_s{index:03d}_{tag}"])
+    return {key: [mismatch_pct(figures[f"iup_{kind}{index:03d}_{tag}"], figures[f"idn_{kind}{index:03d}_{tag}"])
                   for index in indices] for key, tag in TAGS.items()}
+
+
+def refs_samples(figures, copies):
+    return core_samples(figures, range(copies), "r")
 
 
 def unit_samples(figures, pairs):
@@ -271,33 +323,71 @@ def measure(sizes, limits, avt, build, plan=Plan()):
     return predicted, core, unit, bench
 
 
+def judge_spread(predicted, samples, prefix=""):
+    """figures and comparisons of 100 (IUP - IDN) / ICP by run key against the sizing's sigma and
+    systematic error"""
+    figures, comparisons = {}, []
+    missing = [key for key in TAGS if key not in samples]
+    if missing:
+        raise MonteCarloError(f"no samples at {', '.join(missing)}")
+    summaries = {key: summarize(samples[key], MIN_SAMPLES) for key in TAGS}
+    for key, summary in summaries.items():
+        figures[f"{prefix}samples_{key}"] = summary.count
+        figures[f"{prefix}mc_sigma_pct_{key}"] = summary.sigma
+        figures[f"{prefix}mc_mean_pct_{key}"] = summary.mean
+        figures[f"{prefix}mc_mean_error_pct_{key}"] = summary.error
+        figures[f"{prefix}predicted_sigma_pct_{key}"] = predicted[key].sigma_pct
+        figures[f"{prefix}predicted_sys_pct_{key}"] = predicted[key].sys_pct
+        comparisons.append(compare_sigma(f"{prefix}sigma at {key}", summary.sigma, predicted[key].sigma_pct))
+        comparisons.append(compare_mean(f"{prefix}mean at {key}", summary, predicted[key].sys_pct))
+    figures[f"{prefix}mc_sigma_ratio_cold_over_nominal"] = summaries[COLD].sigma / summaries[NOMINAL].sigma
+    return figures, comparisons
+
+
 def judge(predicted, core, unit):
     """figures and comparisons of the Monte Carlo against the sizing's predictions"""
-    figures, comparisons = {}, []
-    summaries = {key: summarize(values, MIN_SAMPLES) for key, values in core.items()}
-    for key, summary in summaries.items():
-        figures[f"samples_{key}"] = summary.count
-        figures[f"mc_sigma_pct_{key}"] = summary.sigma
-        figures[f"mc_mean_pct_{key}"] = summary.mean
-        figures[f"mc_mean_error_pct_{key}"] = summary.error
-        figures[f"predicted_sigma_pct_{key}"] = predicted[key].sigma_pct
-        figures[f"predicted_sys_pct_{key}"] = predicted[key].sys_pct
-        comparisons.append(compare_sigma(f"sigma at {key}", summary.sigma, predicted[key].sigma_pct))
-        comparisons.append(compare_mean(f"mean at {key}", summary, predicted[key].sys_pct))
+    figures, comparisons = judge_spread(predicted, core)
     pairs = summarize(unit, MIN_SAMPLES)
     sigma_u = pairs.sigma / math.sqrt(2)
     figures["unit_pairs"] = pairs.count
     figures[f"mc_sigma_u_pct_{COLD}"] = sigma_u
     figures[f"predicted_sigma_u_pct_{COLD}"] = predicted[COLD].sigma_u_pct
     comparisons.append(compare_sigma(f"sigma_u at {COLD}", sigma_u, predicted[COLD].sigma_u_pct))
-    figures["mc_sigma_ratio_cold_over_nominal"] = summaries[COLD].sigma / summaries[NOMINAL].sigma
     return figures, comparisons
 
 
+def measure_refs(sizes, limits, avt, build, netlists, seed=REFS_SEED, copies=REFS_COPIES):
+    """the sizing's predictions and the samples of the built cells' deck"""
+    if copies < MIN_SAMPLES:
+        raise MonteCarloError(f"{copies} copies, under {MIN_SAMPLES}")
+    files = {cell: Path(netlists) / f"{cell}.spice" for cell in REFS_CELLS}
+    missing = [str(path) for path in files.values() if not path.is_file()]
+    if missing:
+        raise MonteCarloError(f"no netlist {', '.join(missing)}")
+    models = spice.models()
+    pelgrom.check_mismatch_section(models.read_text(), CORNER)
+    design = sizing.design_from_sizes(sizes)
+    runs = {run.key: run for run in limits.runs()}
+    missing = [key for key in TAGS if key not in runs]
+    if missing:
+        raise MonteCarloError(f"the limits name no run {', '.join(missing)}")
+    if runs[NOMINAL].vdd != runs[COLD].vdd:
+        raise MonteCarloError(f"{NOMINAL} and {COLD} differ in supply, and one deck holds both")
+    predicted = predictions(sizes, design, limits, avt, build, [runs[key] for key in TAGS], models)
+
+    folder = Path(build) / f"refs_seed{seed}"
+    spice.run(refs_deck(files, runs[NOMINAL].vdd, seed, copies, limits.icp_ua, models), folder)
+    try:
+        figures = figures_of((folder / "run.out").read_text(), refs_names(copies))
+    except (spice.SpiceError, MonteCarloError) as error:
+        raise MonteCarloError(f"{error} (in {folder / 'run.out'})") from None
+    return predicted, refs_samples(figures, copies)
+
+
 def table(comparisons):
-    lines = [f"{'comparison':18s} {'predicted':>10s} {'Monte Carlo':>12s} {'allowed':>9s}  held"]
+    lines = [f"{'comparison':23s} {'predicted':>10s} {'Monte Carlo':>12s} {'allowed':>9s}  held"]
     for item in comparisons:
-        lines.append(f"{item.name:18s} {item.predicted:10.4f} {item.measured:12.4f} {item.bound:9.4f}  "
+        lines.append(f"{item.name:23s} {item.predicted:10.4f} {item.measured:12.4f} {item.bound:9.4f}  "
                      f"{'yes' if item.holds else 'no'}")
     return "\n".join(lines)
 
@@ -309,6 +399,9 @@ def main(argv=None):
     parser.add_argument("--limits", default=str(sizing.LIMITS))
     parser.add_argument("--pelgrom", default=str(pelgrom.DEFAULT), help="Pelgrom data file")
     parser.add_argument("--build", default="build/montecarlo", help="run folders")
+    parser.add_argument("--refs", action="store_true", help="run the built bias, sink, source and trim "
+                        "instead of the sized core and trim unit")
+    parser.add_argument("--netlists", default="build/netlist", help="built netlists, for --refs")
     args = parser.parse_args(argv)
 
     start = time.monotonic()
@@ -319,17 +412,22 @@ def main(argv=None):
             raise MonteCarloError(f"{args.sizes}: cannot read the sizes: {error}") from None
         limits = sizing.read_limits(args.limits)
         avt = pelgrom.load(args.pelgrom)
-        plan = Plan()
-        predicted, core, unit, bench = measure(sizes, limits, avt, args.build, plan)
-        figures, comparisons = judge(predicted, core, unit)
+        if args.refs:
+            predicted, samples = measure_refs(sizes, limits, avt, args.build, args.netlists)
+            figures, comparisons = judge_spread(predicted, samples, "refs_")
+            figures = {"refs_seed": REFS_SEED, "refs_copies": REFS_COPIES, **figures}
+        else:
+            plan = Plan()
+            predicted, core, unit, bench = measure(sizes, limits, avt, args.build, plan)
+            figures, comparisons = judge(predicted, core, unit)
+            figures = {"core_seeds": " ".join(str(seed) for seed in plan.seeds), "unit_seed": plan.unit_seed,
+                       **figures, **bench,
+                       f"predicted_unit_current_na_{COLD}": 1e9 * predicted[COLD].figures["u0_c31_id"]}
     except (MonteCarloError, sizing.SizingError, spice.SpiceError, ValueError) as error:
         print(f"montecarlo failed: {error}", file=sys.stderr)
         return 1
 
-    figures = {"core_seeds": " ".join(str(seed) for seed in plan.seeds), "unit_seed": plan.unit_seed,
-               **figures, **bench,
-               f"predicted_unit_current_na_{COLD}": 1e9 * predicted[COLD].figures["u0_c31_id"],
-               "seconds": round(time.monotonic() - start)}
+    figures["seconds"] = round(time.monotonic() - start)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     print()

@@ -14,7 +14,7 @@ KAOT is a Python layout library for SKY130 thick-oxide analog design. Its primit
 | `make sink-dc-flat` | the same runs on a flat netlist written by hand, the second calculation of the sink's DC figures |
 | `make sink-dc-short-cascode` | the sink's output current with 0.5 um cascodes, the reason for their 1 um length |
 | `make source-dc` | the DC runs of kaot_cp_source at the same seven runs, each at its corner's VDD (3.3 V at tt, 3.0 V at ss, sf and fs, 3.6 V at ff), one build folder each (see the kaot_cp_source datasheet) |
-| `make trim-dc` | the output current of kaot_cp_trim at all 32 codes on the bias of kaot_cp_source, at the same seven runs (see the kaot_cp_trim datasheet) |
+| `make trim-dc` | the UP current of kaot_cp_source at all 32 codes of kaot_cp_trim on its TRIM port, under kaot_cp_bias with kaot_cp_sink, at the same seven runs (see the kaot_cp_trim datasheet) |
 | `make ctest-extract` | builds the netlists and layouts and writes the extracted netlist of kaot_ctest to build/extracted with `signoff extract` |
 | `make ctest-cap` | the capacitance of kaot_ctest from that netlist (or CTEST_NETLIST) at the same seven runs, one build folder each (see the kaot_ctest datasheet) |
 | `make pelgrom` | the threshold mismatch constants of both thick-oxide devices, measured on pairs under the kit's mismatch models, into kaot/chargepump/pelgrom.toml (see the Threshold mismatch constants document) |
@@ -24,6 +24,7 @@ KAOT is a Python layout library for SKY130 thick-oxide analog design. Its primit
 | `make sizing-mc` | the fixed-seed Monte Carlo of the sized current path and of one trim-unit pair against the sizing's predictions (see the sizing Monte Carlo document) |
 | `make bias-startup` | the power-up transients of kaot_cp_bias with the sink, source and trim at every run, with the supply ramped in 1 us and 100 us and IBIAS present from the start or 10 us late, its settling times against 50 us, and its operating points from forced starts |
 | `make refs-dc` | the saturation margin of every mirror, cascode and trim unit of the sink, source and trim on their schematics, with the cascode gates that kaot_cp_bias makes, at VCTRL = 0.8, 1.65 and 2.5 V and codes 0, 16 and 31 at the sizing's eleven runs, and those gates against the sizing's windows |
+| `make refs-mc` | the fixed-seed Monte Carlo of IUP - IDN through the built bias, sink, source and trim at code 16, against the same predictions (see the sizing Monte Carlo document) |
 | `make model-range` | one run at each edge of the kit's model bins for both thick-oxide devices, the source of the width and length limits in kaot/tech/rules.py |
 
 The corners keep the kit's names. Note that in this kit's model files the fs section is slow N and fast P for nfet_g5v0d10v5 and pfet_g5v0d10v5, the opposite of its header comment.
