@@ -23,7 +23,7 @@ On a 2-core machine the Pelgrom and sizing checks keep their times, because they
 Sign-off runs
 -------------
 
-The sign-off has no bench yet, so it holds no simulation. Its time is in the drawn checks of the listed cells and in the faults check, which copies the project twice, plants one patch in each copy, rebuilds it with ``make netlists layouts`` and runs ``make check-geometry``. The seconds below are those that the sign-off of the same CI run printed for each check, and a check of several cells or faults is counted once.
+The sign-off's one bench is refs, ten runs on the extracted cells, 39 s in all in ``signoff run`` on commit f82d1d5 with the machine loaded by other runs. The rest of its time is in the drawn checks of the listed cells and in the faults check, which copies the project twice, plants one patch in each copy, rebuilds it with ``make netlists layouts`` and runs ``make check-geometry``. The seconds below are those that the sign-off of the same CI run printed for each check, and a check of several cells or faults is counted once.
 
 =============================================================  ====================  ===========================
 item                                                           runs in one sign-off  seconds, measured
@@ -32,6 +32,7 @@ DRC of the five cells (KLayout and Magic)                      1                
 LVS of the five cells                                          1                     4
 extraction of the five cells                                   1                     4
 faults centroid_swap and guard_ring_open                       1                     52
+refs bench, extracted, every corner at -40 C and 85 C           10                    39 for all ten
 =============================================================  ====================  ===========================
 
 DRC time grows with the drawing, so the sizes that the sizing code picks set it. A scratch ``signoff run --only drc,lvs`` of a sink whose mirror row held 8 units of 12 fingers a device, 216 fingers of 14.425 um by 20.2 um with the dummies, took 32 minutes of DRC on one thread on commit 6eaf9d1. The code of commit 857e934 draws that row 4.47 mm long.
@@ -46,7 +47,7 @@ The DC runs of kaot_cp_trim (``make trim-dc``) are not part of CI. They make sev
 
 ``make sizing`` writes the sizes file and makes the same 33 runs as ``make sizing-check``; with SIZING_JOBS=6 it took 170 s on commit 53045a1. ``make sizing-mc`` is not part of CI. It makes eight core decks of 25 samples and one deck of 200 unit pairs, two at a time, and took 106 s on commit 05cb27d.
 
-``make ctest-extract`` and ``make ctest-cap`` are not part of CI either. They make seven ngspice runs of the extracted netlist of kaot_ctest and were not timed.
+``make refs-dc``, ``make bias-startup``, ``make refs-mc`` and ``make trim-dc`` are not part of CI. ``make refs-dc`` makes eleven runs and took 65 s on the sources of commit 5682bfb, ``make bias-startup`` 44 transients and 22 smaller decks and took 429 s on commit 9abb84c, and ``make refs-mc`` one deck of 100 copies of the four cells, which took 548 s. ``make ctest-extract`` and ``make ctest-cap`` are not part of CI either. They make seven ngspice runs of the extracted netlist of kaot_ctest and were not timed.
 
 Pytest modules
 --------------

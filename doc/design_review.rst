@@ -108,7 +108,7 @@ A finding is high where a row of the specification or the geometry check would f
      - The rule of 0.1 V of mirror margin bounds one edge of the cascode-gate window only, and a low PMOS cascode gate let the source droop 1.1% from 1.65 V to 2.5 V against the 0.3% budget.
      - high
      - The sizing code also bounds each output current's change from 1.65 V to the far end of its range by its share of the 0.3%, at every corner and at -40 C and 85 C.
-     - The sizing code's cascode-gate windows at every corner at -40 C and 85 C, each bounded by the mirror margins and by the output's change towards its far end of VCTRL (tests/test_sizing.py: test_current_change_against_the_share, test_margin_at_an_edge_point, test_window_narrower_than_the_bias_can_land_in_fails, test_cascode_in_triode_at_an_edge_point, test_vctrl_change_past_its_share, test_mirror_margin_under_its_limit and test_cascode_margin_at_the_window_centre), and every cascode of the current path held in saturation across the window. The iv bench's currents at 0.8 V and 2.5 V: none yet, step 4d. ``make sink-dc`` and ``make source-dc`` report both edges on the sized cells at the window targets (kaot_cp_sink and kaot_cp_source datasheets).
+     - The sizing code's cascode-gate windows at every corner at -40 C and 85 C, each bounded by the mirror margins and by the output's change towards its far end of VCTRL (tests/test_sizing.py: test_current_change_against_the_share, test_margin_at_an_edge_point, test_window_narrower_than_the_bias_can_land_in_fails, test_cascode_in_triode_at_an_edge_point, test_vctrl_change_past_its_share, test_mirror_margin_under_its_limit and test_cascode_margin_at_the_window_centre), and every cascode of the current path held in saturation across the window. The refs bench's row refs_vctrl holds the change of IUP - IDN from 1.65 V to every VCTRL point within the 0.3% line on the extracted bias, sink, source and trim at every corner at -40 C and 85 C (``signoff run``; tests/test_refs.py: test_vctrl_error_just_past_the_limit_at_its_end at either end and sign), and ``make refs-dc`` prints every margin under the bias with the gates against their windows (tests/test_refs.py: test_worst_point_at_either_end_and_code, test_table_names_gates_outside_their_window; kaot_cp_bias datasheet). The source's output cascode keeps only 0.008 V at VCTRL = 2.5 V at ss 85 C, a listed miss. The iv bench's currents at 0.8 V and 2.5 V: none yet, step 4d.
    * - R20
      - Under plain ngspice a ``reset`` draws a new mismatch sample, so a Pelgrom or trim-unit deck that resets between steps mixes samples.
      - medium
@@ -118,12 +118,12 @@ A finding is high where a row of the specification or the geometry check would f
      - A bias mirror in front of the references adds two mirror pairs to IUP - IDN, four in all, which reach 1.88% sigma at -40 C while a sizing that counts only the sink and source reports 1.68%.
      - high
      - IBIAS enters the sink's reference directly and the sink's array gets a cascoded third output XC that pulls the UP reference current, so two pairs remain, and the sizing counts every remaining pair.
-     - The sizing's current path holds XA, XB and XC of the sink and counts both remaining pairs (Charge-pump sizing document), and its predicted sigma agrees with a fixed-seed Monte Carlo of IUP - IDN through the sink and source together within 6% at tt 27 C and -40 C (``make sizing-mc``, sizing Monte Carlo document; tests/test_montecarlo.py). The cells with XC and the bias: none yet, step 4b.
+     - The sizing's current path holds XA, XB and XC of the sink and counts both remaining pairs (Charge-pump sizing document), and its predicted sigma agrees with a fixed-seed Monte Carlo of IUP - IDN through the sink and source together within 6% at tt 27 C and -40 C (``make sizing-mc``, sizing Monte Carlo document; tests/test_montecarlo.py). kaot_cp_sink draws XA, XB and XC in one common-centroid row, each with its cascode, and the geometry check holds the three-device pattern (tests/test_cascode.py, tests/test_geometry.py), and kaot_cp_bias takes its copies on IREF without feeding either reference (kaot_cp_bias datasheet). A Monte Carlo of IUP - IDN through the built bias, sink, source and trim: see the sizing Monte Carlo document. mismatch_mc: none yet, step 7.
    * - R22
      - The source had no port at its cascode's source, so the trim could only join OUT, which follows VCTRL, and uncascoded units changed their current by about 2.9% from VCTRL = 1.65 V to either end of the range.
      - high
      - kaot_cp_source brings the node out as its TRIM port, and the trim bench measures the step as the change of the source's OUT current with the trim joined there.
-     - The sizing joins the units at the UP cascode's source and holds every unit 0.1 V above saturation at code 31 (tests/test_sizing.py: test_unit_margin_at_code_31_under_its_limit). The TRIM port and the trim bench on it: none yet, step 4b.
+     - The sizing joins the units at the UP cascode's source and holds every unit 0.1 V above saturation at code 31 (tests/test_sizing.py: test_unit_margin_at_code_31_under_its_limit). kaot_cp_source brings XB's drain out as TRIM (tests/test_cascode.py), ``make trim-dc`` joins the trim there under kaot_cp_bias and takes each step as the change of the source's OUT current (kaot_cp_trim datasheet; tests/test_trim_bench.py), and ``make refs-dc`` holds every unit at least 0.102 V above saturation at code 31 under the bias. trim_lsb and the iv bench at codes 16 and 31: none yet, step 4d.
    * - R23
      - With DN high, UP low and the trim at code 31 the op-amp sinks about 1.05 ICP, 23 uA at the top of the icp row, and an output stage that clips lets the dummy node run to a rail while every current row still passes.
      - high

@@ -56,9 +56,9 @@ The cell refuses a pfet length between 1 um and 4 um, exclusive, for the units, 
 DC characterisation
 -------------------
 
-The schematic netlists from the build were simulated by ``make trim-dc`` on the working tree of dac3eeb plus the uncommitted bench (benches/trim_dc.sp, ngspice 45, one thread a run) at the five corners of the specification and at tt -40 C and 85 C, each run with the supply of its corner. The trim is wired as in kaot_cp: kaot_cp_bias, kaot_cp_sink, kaot_cp_source and kaot_cp_trim, with an ideal 20 uA IBIAS from VDD into the IREF net of the sink and the bias, the bias's VCASN and VCASP on the sink and the source, the sink's IREFP on the source's IREF, which is also the trim's VBP, and the trim's OUT on the source's TRIM port through a 0 V source that reads the trim's own current. The source's OUT (UP) and the sink's OUT (DN) are each held at 1.65 V by an ideal source, because the steering switches are not built yet, and IOPAMP is held at VDD - 1 V until the op-amp exists. make still writes the run's cascode-gate window targets into conditions.spice and stops when the sizes file holds none for the run, but the deck does not use them.
+The schematic netlists from the build were simulated by ``make trim-dc`` on commit fdad4b1 (benches/trim_dc.sp, ngspice 45, one thread a run) at the five corners of the specification and at tt -40 C and 85 C, each run with the supply of its corner. The trim is wired as in kaot_cp: kaot_cp_bias, kaot_cp_sink, kaot_cp_source and kaot_cp_trim, with an ideal 20 uA IBIAS from VDD into the IREF net of the sink and the bias, the bias's VCASN and VCASP on the sink and the source, the sink's IREFP on the source's IREF, which is also the trim's VBP, and the trim's OUT on the source's TRIM port through a 0 V source that reads the trim's own current. The source's OUT (UP) and the sink's OUT (DN) are each held at 1.65 V by an ideal source, because the steering switches are not built yet, and IOPAMP is held at VDD - 1 V until the op-amp exists. make still writes the run's cascode-gate window targets into conditions.spice and stops when the sizes file holds none for the run, but the deck does not use them.
 
-The codes are set by ``alter`` on the five TRIM sources, at 0 V or VDD, and IUP, the current out of the source's OUT into its 1.65 V source, is read from an operating point at each of the 32 codes together with the trim's OUT current (IOUT). A step is the change of IUP from one code to the next (design review R22), and its percentage is taken of ICP = 20 uA. The run prints every figure as a ``name = value`` line, and make fails on a missing or non-numeric figure and on any error line from ngspice. At tt 27 C VBP is 2.1584 V, VCASP 1.7950 V and the TRIM node 2.9456 V with every bit off, and every current and step is (``make trim-dc`` on the working tree of dac3eeb plus the uncommitted bench):
+The codes are set by ``alter`` on the five TRIM sources, at 0 V or VDD, and IUP, the current out of the source's OUT into its 1.65 V source, is read from an operating point at each of the 32 codes together with the trim's OUT current (IOUT). A step is the change of IUP from one code to the next (design review R22), and its percentage is taken of ICP = 20 uA. The run prints every figure as a ``name = value`` line, and make fails on a missing or non-numeric figure and on any error line from ngspice. At tt 27 C VBP is 2.1584 V, VCASP 1.7950 V and the TRIM node 2.9456 V with every bit off, and every current and step is (``make trim-dc`` on commit fdad4b1):
 
 ====  =====  =========  =========  =========  ========
 code  bits   IUP (nA)   IOUT (nA)  step (nA)  step (%)
@@ -99,7 +99,7 @@ code  bits   IUP (nA)   IOUT (nA)  step (nA)  step (%)
 
 IOUT rises by 46.03 nA a unit while IUP rises by 45.91 nA. The trim lifts the TRIM node by 3.1 mV from code 0 to code 31, and XB gives back 0.27% of the trim current through its output conductance. The bench that held the trim's OUT at the XB node with an ideal source (commit 0374400) read 47.33 nA, because XB then carried the whole 20 uA and the trim current did not move the node.
 
-Over all seven runs every step is positive and below 0.26% of ICP. The least step is always the one from code 15 to 16, 0.43% to 0.60% below the one-unit step, and the greatest is the step into code 1. The margin is \|VSD\| - \|VSDAT\| of each bit's devices with all bits on, as the model reports them, and the drop is the voltage across each bit's switch at the same point. The output cascode's margin is that of XCASB of kaot_cp_source at code 16 with the source's OUT at 2.5 V, the top of the VCTRL range. Every figure below is from ``make trim-dc`` on the working tree of dac3eeb plus the uncommitted bench.
+Over all seven runs every step is positive and below 0.26% of ICP. The least step is always the one from code 15 to 16, 0.43% to 0.60% below the one-unit step, and the greatest is the step into code 1. The margin is \|VSD\| - \|VSDAT\| of each bit's devices with all bits on, as the model reports them, and the drop is the voltage across each bit's switch at the same point. The output cascode's margin is that of XCASB of kaot_cp_source at code 16 with the source's OUT at 2.5 V, the top of the VCTRL range. Every figure below is from ``make trim-dc`` on commit fdad4b1.
 
 ==========================================  ========  ========  ========  ========  ========  ========  ========
 figure                                      tt 27 C   ss 85 C   ff -40 C  sf 85 C   fs -40 C  tt -40 C  tt 85 C
@@ -134,7 +134,7 @@ The one-unit step changes with the corner from 0.2127% of ICP (ss 85 C) to 0.252
 Second calculations
 ~~~~~~~~~~~~~~~~~~~
 
-Both calculations below use the tt 27 C run of ``make trim-dc`` on the working tree of dac3eeb plus the uncommitted bench.
+Both calculations below use the tt 27 C run of ``make trim-dc`` on commit fdad4b1.
 
 The step from code 0 to 1 is one unit, two fingers of 0.6 um by 20 um. By the square law against the source's output mirror device XB, sixteen fingers of 14 um by 4 um on the same gate, the unit carries ID,XB · (1.2 / 20) / (224 / 4) · ((VSG - \|Vth,unit\|) / (VSG - \|Vth,XB\|))^2. XB no longer carries ICP, because the offset units take 16 unit currents from the reference, so the estimate takes XB's own drain current from the operating point with only bit 0 on. There VSG is 3.3 V - 2.1584 V = 1.1416 V, ID,XB is 19249 nA, and \|Vth\| is 0.9339 V for the unit and 1.0097 V for XB. The estimate is 20.62 nA · (0.2077 / 0.1319)^2 = 51.17 nA against the simulated IUP step of 45.91 nA, a ratio of 0.897. The unit's threshold lies 76 mV below that of XB, because the long device has the lower threshold in this model, and that alone raises the estimate 2.48 times above the plain width ratio of 20.62 nA. The bench prints the estimate at every run from that run's operating point.
 
@@ -149,12 +149,12 @@ The cell is built by kaot/chargepump/trim.py. It holds two subcells, each one ri
 
 Inside the nwell ring the array lies at the bottom left with its B, S and G columns on the left and its drain columns D0 to D4 on the right. The switches stand in a column to the right of the drain columns, one bit a slice from bit 0 at the bottom, each with its inverter pfet to its right. Each switch's source bar runs left on met2 to its bit's drain column and joins it through a via2 and a met3 jog. The slices are placed so that no switch's source bar lies on a track that a higher bit's drain joins use. The switch drains are joined by a met3 column (OUT) to the right of the switches, and each switch gate meets its inverter's output through a met1 link between the two. The array's source and body bars of every row run to the ring's left side, and the switch and inverter bodies and the inverter sources to its right side. The psub ring's tap stands four tracks to the right of the nwell ring's tap, with two tracks between their outlines, and each inverter's input and output run straight across both rings on met2, with the nfet placed so that its drain and gate bars share tracks with those of its pfet. VDD and VSS are labelled on the rings' met1, VBP on the array's met3 gate column, OUT on switch 0's drain bar and TRIM0 to TRIM4 on the nfet gate bars.
 
-With the committed sizes the array measures 299.92 um by 49.22 um, the nwell ring's tap 311.42 um by 51.06 um and both rings' taps together 317.4 um by 51.06 um. The cell's outline lies one track outside the taps and measures 318.32 um by 51.98 um (16546 um2). It encloses every layer, and one thick-oxide marker fills it (Geometry check, Outlines).
+With the committed sizes and the 16 offset units in the array, the cell's outline measures 402.04 um by 56.12 um (22562 um2, read from the GDS of commit f82d1d5). Before the offset units were drawn it measured 318.32 um by 51.98 um (16546 um2), with the array 299.92 um by 49.22 um. The offset units' drain column joins the gate bar of the top row through a via2, so that OFF is on VBP inside the cell. It encloses every layer, and one thick-oxide marker fills it (Geometry check, Outlines).
 
 Sign-off status
 ---------------
 
-At the committed sizes the cell passed DRC, LVS and extraction in the sign-off of the clean-clone CI run of commit e72fc00 (``signoff run signoff/chargepump.toml``, layouts of commit c7069cd), together with the other four cells, with an area figure of 16546 um2. On commit feaf1be, before the outline enclosed the nwell, the area figure was 16463 um2. ``make check-geometry`` on commit bb6c6af passes the GDS that ``make layouts`` writes from those sizes, with its three checked subcells (the bin\_ array and both rings). With the earlier unit of 0.42 um by 20 um, on commit 582aca5, the cell passed DRC, LVS and extraction in a scratch configuration that lists only kaot_cp_trim (``signoff run build/trim.toml --only drc,lvs,pex``, SIGNOFF PARTIAL with 3 passed), and in ``signoff run signoff/chargepump.toml --only drc,lvs,pex`` together with kaot_cp_sink and kaot_cp_source. Its area figure there was 15145 um2, the bounding box of every layer, nwell included.
+With the offset units the cell passed DRC, LVS and extraction in ``signoff run signoff/chargepump.toml`` on commit f82d1d5, with an area figure of 22562 um2. Without them, at the committed sizes, it passed in the sign-off of the clean-clone CI run of commit e72fc00 (``signoff run signoff/chargepump.toml``, layouts of commit c7069cd), together with the other four cells, with an area figure of 16546 um2. On commit feaf1be, before the outline enclosed the nwell, the area figure was 16463 um2. ``make check-geometry`` on commit bb6c6af passes the GDS that ``make layouts`` writes from those sizes, with its three checked subcells (the bin\_ array and both rings). With the earlier unit of 0.42 um by 20 um, on commit 582aca5, the cell passed DRC, LVS and extraction in a scratch configuration that lists only kaot_cp_trim (``signoff run build/trim.toml --only drc,lvs,pex``, SIGNOFF PARTIAL with 3 passed), and in ``signoff run signoff/chargepump.toml --only drc,lvs,pex`` together with kaot_cp_sink and kaot_cp_source. Its area figure there was 15145 um2, the bounding box of every layer, nwell included.
 
 All 22 size sets of tests/cases/trim_size_grid.json, built on the same commit, passed DRC, LVS and extraction in scratch runs of the same kind, one configuration a set. They span unit widths from 0.42 um to 14.56 um, lengths from 0.5 um to 20.2 um with both edges of the refused band and lengths of an odd number of 5 nm grid steps, 1 to 13 rows, 2 to 6 fingers a unit, 1 to 3 dummies, and switches and inverters from one to twenty fingers.
 
