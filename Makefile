@@ -105,8 +105,9 @@ TRIM_FIGURES := vdd_v vbp_v vcasp_v vcasn_v vtrim_c00_v vtrim_c31_v idn_na \
 	cascode_margin_2p5_v iup_c16_2p5_na
 MODELS = $$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice
 
-# lines by which ngspice reports a failed deck, which it still ends with exit status 0
-SPICE_ERRORS := ^ *((Error|ERROR|Fatal|FATAL)\b|error:)|aborted|interrupted due to error|Undefined parameter|Unable to open|Too (few|many) parameters
+# lines by which ngspice reports a failed deck, which it still ends with exit status 0, and the singular
+# matrix of a floating node, after which it still prints figures
+SPICE_ERRORS := ^ *((Error|ERROR|Fatal|FATAL)\b|error:)|aborted|interrupted due to error|Undefined parameter|Unable to open|Too (few|many) parameters|singular matrix
 
 # runs deck $(1) once per corner in $(BUILD)/$(2)/CORNER_TEMPERATURE, then prints figures $(3) by run.
 # Each run's conditions.spice holds the models, the temperature and the parameter vdd of its corner,

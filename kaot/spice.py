@@ -3,9 +3,11 @@ import re
 import subprocess
 from pathlib import Path
 
-# lines by which ngspice reports a failed deck, which it still ends with exit status 0
+# lines by which ngspice reports a failed deck, which it still ends with exit status 0. A singular
+# matrix (a floating node) is among them, because ngspice goes on and prints figures of a deck that
+# does not describe the circuit meant.
 ERRORS = re.compile(r"^ *((Error|ERROR|Fatal|FATAL)\b|error:)|aborted|interrupted due to error|Undefined parameter"
-                    r"|Unable to open|Too (few|many) parameters", re.M)
+                    r"|Unable to open|Too (few|many) parameters|singular matrix", re.M)
 FIGURE = re.compile(r"^([A-Za-z_][\w.]*) *= +(-?[0-9.]+e[-+][0-9]+)\s*$")
 
 # a run that has not ended by then has hung, and a hung run is a failed run
