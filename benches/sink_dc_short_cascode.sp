@@ -3,10 +3,12 @@ kaot_cp_sink output current with 0.5 um cascodes, flat netlist
 .include conditions.spice
 .option wnflag=1
 
-* mirror row as in sizes.json: dummy A B B A dummy, two fingers a unit
+* mirror row as in sizes.json: dummy A B C C B A dummy, two fingers a unit
 xdummy1 0 0 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=8 mult=2 m=2
 xa1 xa iref 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=8 mult=2 m=2
 xb1 xb iref 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=8 mult=2 m=2
+xc1 xc iref 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=8 mult=2 m=2
+xc2 xc iref 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=8 mult=2 m=2
 xb2 xb iref 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=8 mult=2 m=2
 xa2 xa iref 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=8 mult=2 m=2
 xdummy2 0 0 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=8 mult=2 m=2
@@ -14,10 +16,12 @@ xdummy2 0 0 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=8 mult=2 m=2
 * cascodes at half the length of sizes.json
 xcasa iref vcasn xa 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 mult=4 m=4
 xcasb out vcasn xb 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 mult=4 m=4
+xcasc irefp vcasn xc 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 mult=4 m=4
 
 iref 0 iref 20u
 vcasn vcasn 0 {vcasn}
 vout out 0 1.65
+virefp irefp 0 1.65
 
 .control
 set num_threads=1
