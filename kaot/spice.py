@@ -50,18 +50,18 @@ def parse(text, names=()):
     return figures
 
 
-def run(deck, folder, names=()):
+def run(deck, folder, names=(), timeout=TIMEOUT):
     """write deck.sp into folder, run ngspice on one thread there and return its figures"""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(deck)
     try:
         result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                                timeout=TIMEOUT)
+                                timeout=timeout)
     except FileNotFoundError:
         raise SpiceError("ngspice is not on PATH") from None
     except subprocess.TimeoutExpired:
-        raise SpiceError(f"ngspice did not finish within {TIMEOUT} s in {folder}") from None
+        raise SpiceError(f"ngspice did not finish within {timeout} s in {folder}") from None
     output = result.stdout + result.stderr
     (folder / "run.out").write_text(output)
     if result.returncode:

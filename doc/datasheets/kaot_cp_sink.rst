@@ -49,7 +49,7 @@ IOUT change, 1.65 V to 0.8 V (%)           -0.1083   -0.1521   -0.0761   -0.1341
 IOUT change, 1.65 V to 2.5 V (%)           0.0556    0.0755    0.0397    0.0597    0.0493    0.0419    0.0700
 =========================================  ========  ========  ========  ========  ========  ========  ========
 
-benches/sink_dc_short_cascode.sp is a flat deck of the three-output row (dummy A B C C B A dummy) with IREFP held at 1.65 V. ``make sink-dc-short-cascode`` on commit 30f8bf3 with that row printed the same figures as the earlier two-output deck, to the digits shown, because XC draws no current from IREF at DC and leaves XB's operating point as it is.
+benches/sink_dc_short_cascode.sp is a flat deck of the three-output row (dummy A B C C B A dummy) with IREFP held at 1.65 V. ``make sink-dc-short-cascode`` on commit 6f9e896 with that row printed the same figures as the earlier two-output deck, to the digits shown, because XC draws no current from IREF at DC and leaves XB's operating point as it is.
 
 At these bias points the 0.5 um version exceeds the sink's 0.15% share of the VCTRL budget (design review R19) at ss 85 C and uses 98% of it at tt 85 C, while the 1 um cascodes use at most 30% of it. The difference was larger with the earlier 14 um by 4 um mirror at a fixed VCASN of 1.2 V, where the 0.5 um cascodes gave -1.661% against -0.417% at fs -40 C (commit 1776d1c).
 

@@ -29,6 +29,9 @@ JOBS = 2
 SIGMA_AGREEMENT = 0.2
 MEAN_ERRORS = 3
 
+# a hung run of the refs deck is a failed run
+REFS_TIMEOUT = 3600
+
 # the built cells wired as in kaot_cp, one deck of REFS_COPIES copies with its own seed
 REFS_CELLS = ("kaot_cp_bias", "kaot_cp_sink", "kaot_cp_source", "kaot_cp_trim")
 REFS_SEED = 5301
@@ -376,7 +379,9 @@ def measure_refs(sizes, limits, avt, build, netlists, seed=REFS_SEED, copies=REF
     predicted = predictions(sizes, design, limits, avt, build, [runs[key] for key in TAGS], models)
 
     folder = Path(build) / f"refs_seed{seed}"
-    spice.run(refs_deck(files, runs[NOMINAL].vdd, seed, copies, limits.icp_ua, models), folder)
+    # the deck of 100 copies took 9 minutes alone, too near the runner's usual limit on a loaded machine
+    spice.run(refs_deck(files, runs[NOMINAL].vdd, seed, copies, limits.icp_ua, models), folder,
+              timeout=REFS_TIMEOUT)
     try:
         figures = figures_of((folder / "run.out").read_text(), refs_names(copies))
     except (spice.SpiceError, MonteCarloError) as error:
