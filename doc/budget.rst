@@ -47,7 +47,7 @@ The DC runs of kaot_cp_trim (``make trim-dc``) are not part of CI. They make sev
 
 ``make sizing`` writes the sizes file and makes the same 33 runs as ``make sizing-check``; with SIZING_JOBS=6 it took 170 s on commit 53045a1. ``make sizing-mc`` is not part of CI. It makes eight core decks of 25 samples and one deck of 200 unit pairs, two at a time, and took 106 s on commit 05cb27d.
 
-``make refs-dc``, ``make bias-startup``, ``make refs-mc`` and ``make trim-dc`` are not part of CI. ``make refs-dc`` makes eleven runs and took 65 s on the sources of commit 5682bfb, ``make bias-startup`` 44 transients and 22 smaller decks and took 429 s on commit 9abb84c, and ``make refs-mc`` one deck of 100 copies of the four cells, which took 548 s. ``make ctest-extract`` and ``make ctest-cap`` are not part of CI either. They make seven ngspice runs of the extracted netlist of kaot_ctest and were not timed.
+``make refs-dc``, ``make bias-startup``, ``make refs-mc`` and ``make trim-dc`` are not part of CI. ``make refs-dc`` makes eleven runs and took 65 s on the sources of commit 5682bfb, ``make bias-startup`` 44 transients and 22 smaller decks and took 429 s on commit 9abb84c, and ``make refs-mc`` one deck of 100 copies of the four cells, which took 578 s on commit fdad4b1. ``make ctest-extract`` and ``make ctest-cap`` are not part of CI either. They make seven ngspice runs of the extracted netlist of kaot_ctest and were not timed.
 
 Pytest modules
 --------------

@@ -118,7 +118,7 @@ A finding is high where a row of the specification or the geometry check would f
      - A bias mirror in front of the references adds two mirror pairs to IUP - IDN, four in all, which reach 1.88% sigma at -40 C while a sizing that counts only the sink and source reports 1.68%.
      - high
      - IBIAS enters the sink's reference directly and the sink's array gets a cascoded third output XC that pulls the UP reference current, so two pairs remain, and the sizing counts every remaining pair.
-     - The sizing's current path holds XA, XB and XC of the sink and counts both remaining pairs (Charge-pump sizing document), and its predicted sigma agrees with a fixed-seed Monte Carlo of IUP - IDN through the sink and source together within 6% at tt 27 C and -40 C (``make sizing-mc``, sizing Monte Carlo document; tests/test_montecarlo.py). kaot_cp_sink draws XA, XB and XC in one common-centroid row, each with its cascode, and the geometry check holds the three-device pattern (tests/test_cascode.py, tests/test_geometry.py), and kaot_cp_bias takes its copies on IREF without feeding either reference (kaot_cp_bias datasheet). A Monte Carlo of IUP - IDN through the built bias, sink, source and trim: see the sizing Monte Carlo document. mismatch_mc: none yet, step 7.
+     - The sizing's current path holds XA, XB and XC of the sink and counts both remaining pairs (Charge-pump sizing document), and its predicted sigma agrees with a fixed-seed Monte Carlo of IUP - IDN through the sink and source together within 6% at tt 27 C and -40 C (``make sizing-mc``, sizing Monte Carlo document; tests/test_montecarlo.py). kaot_cp_sink draws XA, XB and XC in one common-centroid row, each with its cascode, and the geometry check holds the three-device pattern (tests/test_cascode.py, tests/test_geometry.py), and kaot_cp_bias takes its copies on IREF without feeding either reference (kaot_cp_bias datasheet). A fixed-seed Monte Carlo of IUP - IDN through 100 copies of the built bias, sink, source and trim at code 16 gives a sigma of 0.791% against the predicted 0.827% at tt 27 C and 0.924% against 0.971% at -40 C, with its mean within three standard errors of the predicted systematic error (``make refs-mc`` on commit fdad4b1, sizing Monte Carlo document; tests/test_montecarlo.py: test_refs_deck_holds_separate_copies_at_code_16, test_refs_sigma_just_inside_and_past_20_pct and test_refs_mean_just_inside_and_past_3_errors). mismatch_mc: none yet, step 7.
    * - R22
      - The source had no port at its cascode's source, so the trim could only join OUT, which follows VCTRL, and uncascoded units changed their current by about 2.9% from VCTRL = 1.65 V to either end of the range.
      - high

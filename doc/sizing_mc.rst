@@ -77,7 +77,7 @@ The runs on commit feaf1be failed the sigma_u comparison, 73% above the predicti
 Built cells
 ~~~~~~~~~~~
 
-The run below was made by ``make refs-mc`` on the working tree of dac3eeb plus the uncommitted Monte Carlo code, with ngspice 45 and the kit in $PDK_ROOT/sky130A. All figures are in % of ICP. The predictions are those of the sizing's deck at these sizes, which has held the offset units on the reference diode since commit 72a1d93, so they differ from the predictions in the table above, whose core runs were not repeated.
+The run below was made by ``make refs-mc`` on commit fdad4b1, with ngspice 45 and the kit in $PDK_ROOT/sky130A. All figures are in % of ICP. The predictions are those of the sizing's deck at these sizes, which has held the offset units on the reference diode since commit 72a1d93, so they differ from the predictions in the table above, whose core runs were not repeated.
 
 =================  ==========  ===========  ===========  ==================  =======
 figure             run         predicted    Monte Carlo  allowed             held
@@ -95,7 +95,7 @@ copies                             100 at each temperature
 seed                               5301
 sigma at -40 C over sigma at 27 C  1.168 (the sizing's 1.175)
 standard error of the mean         0.0791 (27 C), 0.0924 (-40 C)
-wall time                          548 s, one thread
+wall time                          578 s, one thread, with other runs on the machine
 =================================  ====================================
 
 The Monte Carlo sigma is 4.3% below the prediction at 27 C and 4.9% below it at -40 C, and both means lie within their bounds. The per-copy mismatch at 27 C and at -40 C has a correlation of 0.9997. The same cells without mismatch, in the DC runs of the kaot_cp_trim datasheet at the plain tt section, give IUP - IDN = -0.094% at tt 27 C and -0.151% at tt -40 C, within 1.4 standard errors of the means above.

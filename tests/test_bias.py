@@ -1,6 +1,5 @@
 import copy
 import json
-import re
 from pathlib import Path
 
 import klayout.db as kdb
@@ -8,12 +7,13 @@ import pytest
 
 from kaot.chargepump.bias import NAME, PARTS, PORTS, Bias
 from kaot.geometry import check_cell
-from kaot.primitives.row import latchup_rule, max_width
+from kaot.primitives.row import max_width
 from kaot.sizes import load_sizes
 from kaot.tech import rules
 from kaot.tech.layers import LABEL
 from kaot.tech.rules import RuleError
 from tests.gds import labels_of
+from tests.part_limits import assert_band_is_for_pfets_only, assert_length_limits, assert_width_limits
 from tests.test_mos import parse_devices
 
 CASES = Path(__file__).parent / "cases"
@@ -185,35 +185,17 @@ def test_pfet_length_at_the_band_edges_accepted(part, length):
 
 @pytest.mark.parametrize("part", NFETS)
 def test_band_applies_to_pfets_only(part):
-    sizes = small()
-    for length in (rules.PFET_L_BAND_LOW.nm + rules.GRID.nm, 2000, rules.PFET_L_BAND_HIGH.nm - rules.GRID.nm):
-        sizes[part]["l"] = length
-        Bias(sizes)
+    assert_band_is_for_pfets_only(Bias, small(), part)
 
 
 @pytest.mark.parametrize("part", PARTS)
 def test_length_limits(part):
-    sizes = small()
-    sizes[part]["l"] = rules.GATE_LENGTH_MV.nm - rules.GRID.nm
-    with pytest.raises(RuleError, match=rf"^{part}\.l: .*poly\.13"):
-        Bias(sizes)
-    sizes[part]["l"] = rules.MODEL_L_MAX.nm + rules.GRID.nm
-    with pytest.raises(RuleError, match=rf"^{part}\.l: .*model bins"):
-        Bias(sizes)
+    assert_length_limits(Bias, small(), part)
 
 
 @pytest.mark.parametrize("part", PARTS)
 def test_width_limits(part):
-    sizes = small()
-    sizes[part]["w"] = rules.MODEL_W_MIN.nm - rules.GRID.nm
-    with pytest.raises(RuleError, match=rf"^{part}\.w: .*model bins"):
-        Bias(sizes)
-    bound = max_width(device(part))
-    sizes[part]["w"] = bound + rules.GRID.nm
-    with pytest.raises(RuleError, match=rf"^{part}\.w: .*{re.escape(latchup_rule(device(part)).name)}"):
-        Bias(sizes)
-    sizes[part]["w"] = bound
-    Bias(sizes)
+    assert_width_limits(Bias, small(), part, device(part))
 
 
 def test_off_grid_size_refused():

@@ -1,6 +1,5 @@
 import copy
 import json
-import re
 from pathlib import Path
 
 import klayout.db as kdb
@@ -8,12 +7,13 @@ import pytest
 
 from kaot.chargepump.trim import BITS, NAME, OFFSET, PORTS, Trim
 from kaot.geometry import check_cell
-from kaot.primitives.row import latchup_rule, max_width
+from kaot.primitives.row import max_width
 from kaot.sizes import load_sizes
 from kaot.tech import rules
 from kaot.tech.layers import LABEL
 from kaot.tech.rules import RuleError
 from tests.gds import labels_of
+from tests.part_limits import assert_band_is_for_pfets_only, assert_length_limits, assert_width_limits
 from tests.test_mos import parse_devices
 
 CASES = Path(__file__).parent / "cases"
@@ -242,35 +242,17 @@ def test_pfet_length_at_the_band_edges_accepted(part, length):
 
 
 def test_band_applies_to_pfets_only():
-    sizes = small()
-    for length in (rules.PFET_L_BAND_LOW.nm + rules.GRID.nm, 2000, rules.PFET_L_BAND_HIGH.nm - rules.GRID.nm):
-        sizes["inverter_n"]["l"] = length
-        Trim(sizes)
+    assert_band_is_for_pfets_only(Trim, small(), "inverter_n")
 
 
 @pytest.mark.parametrize("part", PARTS)
 def test_length_limits(part):
-    sizes = small()
-    sizes[part]["l"] = rules.GATE_LENGTH_MV.nm - rules.GRID.nm
-    with pytest.raises(RuleError, match=rf"^{part}\.l: .*poly\.13"):
-        Trim(sizes)
-    sizes[part]["l"] = rules.MODEL_L_MAX.nm + rules.GRID.nm
-    with pytest.raises(RuleError, match=rf"^{part}\.l: .*model bins"):
-        Trim(sizes)
+    assert_length_limits(Trim, small(), part)
 
 
 @pytest.mark.parametrize("part", PARTS)
 def test_width_limits(part):
-    sizes = small()
-    sizes[part]["w"] = rules.MODEL_W_MIN.nm - rules.GRID.nm
-    with pytest.raises(RuleError, match=rf"^{part}\.w: .*model bins"):
-        Trim(sizes)
-    bound = max_width(DEVICE[part])
-    sizes[part]["w"] = bound + rules.GRID.nm
-    with pytest.raises(RuleError, match=rf"^{part}\.w: .*{re.escape(latchup_rule(DEVICE[part]).name)}"):
-        Trim(sizes)
-    sizes[part]["w"] = bound
-    Trim(sizes)
+    assert_width_limits(Trim, small(), part, DEVICE[part])
 
 
 def test_off_grid_size_refused():

@@ -280,8 +280,8 @@ def predictions(sizes, design, limits, avt, build, runs, models=None):
     return dict(zip((run.key for run in runs), sizing.parallel(JOBS, operate, runs)))
 
 
-def measure(sizes, limits, avt, build, plan=Plan()):
-    plan.check()
+def setup(sizes, limits, avt, build):
+    """the models, the runs of both temperatures and the sizing's predictions there"""
     models = spice.models()
     pelgrom.check_mismatch_section(models.read_text(), CORNER)
     design = sizing.design_from_sizes(sizes)
@@ -291,8 +291,14 @@ def measure(sizes, limits, avt, build, plan=Plan()):
         raise MonteCarloError(f"the limits name no run {', '.join(missing)}")
     if runs[NOMINAL].vdd != runs[COLD].vdd:
         raise MonteCarloError(f"{NOMINAL} and {COLD} differ in supply, and one deck holds both")
-    bias = {key: sizing.bias_targets(sizes, key) for key in TAGS}
     predicted = predictions(sizes, design, limits, avt, build, [runs[key] for key in TAGS], models)
+    return models, design, runs, predicted
+
+
+def measure(sizes, limits, avt, build, plan=Plan()):
+    plan.check()
+    models, design, runs, predicted = setup(sizes, limits, avt, build)
+    bias = {key: sizing.bias_targets(sizes, key) for key in TAGS}
 
     # the unit's drain sits one bit-switch drop above TRIM, at the current of a single unit
     cold = predicted[COLD].figures
@@ -367,16 +373,7 @@ def measure_refs(sizes, limits, avt, build, netlists, seed=REFS_SEED, copies=REF
     missing = [str(path) for path in files.values() if not path.is_file()]
     if missing:
         raise MonteCarloError(f"no netlist {', '.join(missing)}")
-    models = spice.models()
-    pelgrom.check_mismatch_section(models.read_text(), CORNER)
-    design = sizing.design_from_sizes(sizes)
-    runs = {run.key: run for run in limits.runs()}
-    missing = [key for key in TAGS if key not in runs]
-    if missing:
-        raise MonteCarloError(f"the limits name no run {', '.join(missing)}")
-    if runs[NOMINAL].vdd != runs[COLD].vdd:
-        raise MonteCarloError(f"{NOMINAL} and {COLD} differ in supply, and one deck holds both")
-    predicted = predictions(sizes, design, limits, avt, build, [runs[key] for key in TAGS], models)
+    models, _, runs, predicted = setup(sizes, limits, avt, build)
 
     folder = Path(build) / f"refs_seed{seed}"
     # the deck of 100 copies took 9 minutes alone, too near the runner's usual limit on a loaded machine
