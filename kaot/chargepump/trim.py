@@ -204,10 +204,10 @@ class Trim:
             if key.startswith(("S.row", "B.row")):
                 horizontal_link(design, bars, pin, ring_left)
 
-        _gate_link(design, array.pins[OFFSET], array.pins[self.offset_gate])
+        _column_link(design, array.pins[OFFSET], array.pins[self.offset_gate])
 
         for k, (switch, inverter) in enumerate(zip(switches, inverters)):
-            _drain_link(design, array.pins[f"D{k}"], switch.pins["S"])
+            _column_link(design, array.pins[f"D{k}"], switch.pins["S"])
 
             # switch drain to the OUT column, switch gate and inverter output joined between them
             horizontal_link(design, bars, switch.pins["D"], self.link_m - 2, via_end=False)
@@ -282,18 +282,22 @@ def _rect(design, layer, x0, y0, x1, y1, net=None):
                        layer=[layer, "drawing"], netname=net))
 
 
-def _drain_link(design, column, source):
-    """a bit's met3 drain column to its switch's source bar: a met2 run, a via2 and a met3 jog
+def _column_link(design, column, bar):
+    """a met3 column of the array to a met2 bar on either side of it: a met2 run along the bar's track,
+    a via2, and the column carried on to that track
 
     The array's right columns sit one grid step off the tracks for a unit length of an odd
     number of grid steps, so this link is drawn in nm and not on a routing grid.
     """
     (cx0, cy0), (cx1, cy1) = np.sort(np.asarray(column.xy), axis=0)
-    (sx0, sy0), (sx1, sy1) = np.sort(np.asarray(source.xy), axis=0)
+    (bx0, by0), (bx1, by1) = np.sort(np.asarray(bar.xy), axis=0)
     x = int((cx0 + cx1) // 2)
-    y = int((sy0 + sy1) // 2)
+    y = int((by0 + by1) // 2)
     half2, half3 = WIDTH["met2"] // 2, WIDTH["met3"] // 2
-    _rect(design, "met2", x - MET2_PAD, y - half2, sx0 + half2, y + half2, column.netname)
+    if bx0 > x:
+        _rect(design, "met2", x - MET2_PAD, y - half2, bx0 + half2, y + half2, column.netname)
+    else:
+        _rect(design, "met2", bx1 - half2, y - half2, x + MET2_PAD, y + half2, column.netname)
     _rect(design, "via2", x - VIA2, y - VIA2, x + VIA2, y + VIA2)
     _rect(design, "met3", x - half3, min(cy0, y - MET3_END), x + half3, max(cy1, y + MET3_END), column.netname)
 
@@ -302,20 +306,3 @@ def _offset_gate(pins):
     """the gate bar of the top row, where the offset units' drain column joins VBP"""
     rows = [key for key in pins if key.startswith("G.row")]
     return max(rows, key=lambda key: int(key.partition(".row")[2]))
-
-
-def _gate_link(design, column, gate):
-    """the offset units' met3 drain column to a gate bar: the column runs on to the bar's track and
-    a met2 run joins the bar at a via2
-
-    The column sits off the tracks for a unit length of an odd number of grid steps, as the
-    drain columns do, so this link is drawn in nm as well.
-    """
-    (cx0, cy0), (cx1, cy1) = np.sort(np.asarray(column.xy), axis=0)
-    (gx0, gy0), (gx1, gy1) = np.sort(np.asarray(gate.xy), axis=0)
-    x = int((cx0 + cx1) // 2)
-    y = int((gy0 + gy1) // 2)
-    half2, half3 = WIDTH["met2"] // 2, WIDTH["met3"] // 2
-    _rect(design, "met2", gx1 - half2, y - half2, x + MET2_PAD, y + half2, gate.netname)
-    _rect(design, "via2", x - VIA2, y - VIA2, x + VIA2, y + VIA2)
-    _rect(design, "met3", x - half3, min(cy0, y - MET3_END), x + half3, max(cy1, y + MET3_END), column.netname)
