@@ -235,3 +235,11 @@ def test_garbled_part_refused():
     sizes["copy"] = [420, 500, 1]
     with pytest.raises(RuleError, match=rf"^sizes: {NAME} needs copy, "):
         Bias(sizes)
+
+
+@pytest.mark.parametrize("part", ["copy", "opamp_copy"])
+def test_copies_have_the_sinks_mirror_unit(part):
+    # the copies on IREF carry a set fraction of IBIAS only while they match the sink's mirror device
+    sizes = load_sizes()
+    assert (sizes["bias"][part]["w"], sizes["bias"][part]["l"]) == \
+        (sizes["sink"]["mirror"]["w"], sizes["sink"]["mirror"]["l"])

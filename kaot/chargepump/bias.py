@@ -15,7 +15,7 @@ from kaot.tech.rules import RuleError
 NAME = "kaot_cp_bias"
 PORTS = ("VDD", "VSS", "IREF", "VCASN", "VCASP", "IOPAMP")
 
-# part: device, and whether it is a copy of the sink's mirror device
+# part and its device
 PARTS = {
     "copy": "nfet_g5v0d10v5",
     "p_level": "pfet_g5v0d10v5",
