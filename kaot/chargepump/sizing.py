@@ -885,8 +885,7 @@ def write_sizes(entries, path=SIZES):
     sizes = load_sizes(path)
     sizes.pop("about", None)
     sizes.update(entries)
-    about = (f"written by {GENERATOR} for sink, source, trim and switch; ctest, latch and bias are kept "
-             "from the file as they stand")
+    about = f"written by {GENERATOR} for sink, source, trim and switch; every other entry is kept as it stands"
     lines = [f'{{"about": {json.dumps(about)},']
     for number, (key, value) in enumerate(sizes.items()):
         lines.append(f"  {json.dumps(key)}: {_nested(value, 1)}" + ("," if number < len(sizes) - 1 else ""))
