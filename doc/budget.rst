@@ -1,38 +1,38 @@
 CI budget
 =========
 
-CI must finish within 60 minutes on a 2-core machine, and ``make test`` runs the sign-off exactly once. The stages below were timed by ``.ci/run`` on a clean clone of commit e72fc00, with an empty HOME, on the 8-core development machine while other work ran on it. Each stage prints its own line, ``stage NAME: N s``, so every CI log carries the current figures.
+CI must finish within 60 minutes on a 2-core machine, and ``make test`` runs the sign-off exactly once. The stages below were timed by ``.ci/run`` on a clean clone of commit 8a78476, with an empty HOME, on the 8-core development machine while other ngspice runs and a second CI ran on it. Each stage prints its own line, ``stage NAME: N s``, so every CI log carries the current figures.
 
 ==============  =======  ========================================================================
 stage           seconds  content
 ==============  =======  ========================================================================
 install         0        Debian packages already present, tool check
-venv            42       .venv created and the pinned PyPI packages installed
-netlists        6        build/netlist for every cell
-layouts         12       build/gds and the geometry sidecars of the five cells
-check-geometry  1        the geometry check of the five cells
-pelgrom-check   46       the Pelgrom measurement again, two decks of 1200 devices at once, nearly all of it in parsing the decks
-sizing-check    256      the charge-pump sizing again, 33 ngspice runs two at a time: 11 candidate-device decks of about 30 s each, 11 window sweeps and 11 operating-point decks of about 9 s each
-pytest          566      1370 passed, among them the size grids of every generator, each built and exported once a session and checked by the grid tests and the outline test, and four runs of ``make trim-dc`` on stand-in netlists
-signoff         76       drawn checks of the five cells and the two planted faults, no bench yet
-total           1005
+venv            52       .venv created and the pinned PyPI packages installed
+netlists        11       build/netlist for every cell
+layouts         23       build/gds and the geometry sidecars of the six cells
+check-geometry  2        the geometry check of the six cells
+pelgrom-check   60       the Pelgrom measurement again, two decks of 1200 devices at once, nearly all of it in parsing the decks
+sizing-check    369      the charge-pump sizing again, 33 ngspice runs two at a time: 11 candidate-device decks of about 30 s each, 11 window sweeps and 11 operating-point decks of about 9 s each
+pytest          801      1590 passed, among them the size grids of every generator, each built and exported once a session and checked by the grid tests and the outline test, four runs of ``make trim-dc`` on stand-in netlists and four ngspice runs of the refs bench on stand-ins
+signoff         102      drawn checks of the six cells, the refs bench at ten runs on the extracted cells (51 s for the spec check) and the two planted faults
+total           1420
 ==============  =======  ========================================================================
 
-On a 2-core machine the Pelgrom and sizing checks keep their times, because they run two ngspice processes at once, and pytest runs on one core, so the stages add up to about 17 minutes there, within the hour.
+On a 2-core machine the Pelgrom and sizing checks keep their times, because they run two ngspice processes at once, and pytest runs on one core, so the stages add up to about 24 minutes there, within the hour. The sizing check and pytest ran about 40% longer than in the previous budget's run of commit e72fc00 (256 s and 566 s), partly because the machine was more loaded and partly because of the new cells and tests.
 
 Sign-off runs
 -------------
 
-The sign-off's one bench is refs, ten runs on the extracted cells, 39 s in all in ``signoff run`` on commit f82d1d5 with the machine loaded by other runs. The rest of its time is in the drawn checks of the listed cells and in the faults check, which copies the project twice, plants one patch in each copy, rebuilds it with ``make netlists layouts`` and runs ``make check-geometry``. The seconds below are those that the sign-off of the same CI run printed for each check, and a check of several cells or faults is counted once.
+The sign-off's one bench is refs, ten runs on the extracted cells, 51 s in all for the spec check in the same CI run (39 s in ``signoff run`` on commit f82d1d5). The rest of its time is in the drawn checks of the listed cells and in the faults check, which copies the project twice, plants one patch in each copy, rebuilds it with ``make netlists layouts`` and runs ``make check-geometry``. The seconds below are those that the sign-off of the same CI run printed for each check, and a check of several cells or faults is counted once.
 
 =============================================================  ====================  ===========================
 item                                                           runs in one sign-off  seconds, measured
 =============================================================  ====================  ===========================
-DRC of the five cells (KLayout and Magic)                      1                     22
-LVS of the five cells                                          1                     4
-extraction of the five cells                                   1                     4
-faults centroid_swap and guard_ring_open                       1                     52
-refs bench, extracted, every corner at -40 C and 85 C           10                    39 for all ten
+DRC of the six cells (KLayout and Magic)                       1                     42
+LVS of the six cells                                           1                     7
+extraction of the six cells                                    1                     6
+faults centroid_swap and guard_ring_open                       1                     49
+refs bench, extracted, every corner at -40 C and 85 C          10                    51 for all ten
 =============================================================  ====================  ===========================
 
 DRC time grows with the drawing, so the sizes that the sizing code picks set it. A scratch ``signoff run --only drc,lvs`` of a sink whose mirror row held 8 units of 12 fingers a device, 216 fingers of 14.425 um by 20.2 um with the dummies, took 32 minutes of DRC on one thread on commit 6eaf9d1. The code of commit 857e934 draws that row 4.47 mm long.
