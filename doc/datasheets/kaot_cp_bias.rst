@@ -26,19 +26,19 @@ Devices
 
 The sizes are read from the "bias" entry of kaot/chargepump/sizes.json, which is kept by hand (``make sizing`` leaves it as it stands). The pfets are 1 um or at least 4 um long.
 
-=============================  ======  =====  ==========  =======  ==================================================
-instance                       device  W      L           fingers  role
-=============================  ======  =====  ==========  =======  ==================================================
-XCOPY                          nfet    5 um   8 um        1        copy on IREF, about 5 uA out of the VCASP stack
-XLEVELP, XLEVELPN              pfet    8 um   6 um        1        level devices of the two pfet stacks, in triode
-XREPLICAP, XREPLICAPN          pfet    14 um  1 um        3        replicas of the source's output cascode
-XREPLICAN                      nfet    4 um   2 um        2        diode of the VCASN stack
-XLEVELN                        nfet    0.8 um 6.6 um      2        level device of the VCASN stack, in triode
-XOPAMP                         nfet    5 um   8 um        2        copy on IREF for IOPAMP
-XOPAMPCAS                      nfet    5 um   1 um        2        its cascode on VCASN
-=============================  ======  =====  ==========  =======  ==================================================
+=====================  ======  ======  ======  =======  ===============================================
+instance               device  W       L       fingers  role
+=====================  ======  ======  ======  =======  ===============================================
+XCOPY                  nfet    5 um    8 um    1        copy on IREF, about 5 uA out of the VCASP stack
+XLEVELP, XLEVELPN      pfet    8 um    6 um    1        level devices of the two pfet stacks, in triode
+XREPLICAP, XREPLICAPN  pfet    14 um   1 um    3        replicas of the source's output cascode
+XREPLICAN              nfet    4 um    2 um    2        diode of the VCASN stack
+XLEVELN                nfet    0.8 um  6.6 um  2        level device of the VCASN stack, in triode
+XOPAMP                 nfet    5 um    8 um    2        copy on IREF for IOPAMP
+XOPAMPCAS              nfet    5 um    1 um    2        its cascode on VCASN
+=====================  ======  ======  ======  =======  ===============================================
 
-XCOPY and XOPAMP have the sink's mirror unit (5 um by 8 um), so they carry a quarter and a half of IBIAS. XREPLICAP carries 5 uA on three fingers, the density of the source's cascode (20 uA on twelve fingers of the same size). The nfet stack was sized by its margins and not as a replica: a 5 um by 1 um replica of the sink's cascode over a 0.8 um by 4 um level device put VCASN near the middle of each window, which left the sink's output cascode 0.065 V above saturation at tt 85 C and the mirror 0.15 V at -40 C. The present stack has a stronger negative temperature coefficient and balances the two.
+XCOPY and XOPAMP have the sink's mirror unit (5 um by 8 um), so they carry a quarter and a half of IBIAS. XREPLICAP carries 5 uA on three fingers, the density of the source's cascode (20 uA on twelve fingers of the same size). The nfet stack was sized by its margins and not as a replica: a 5 um by 1 um replica of the sink's cascode over a 0.8 um by 4 um level device put VCASN near the middle of each window, which left the sink's output cascode 0.065 V above saturation at tt 85 C and the mirror 0.15 V at -40 C (scratch runs of the four cells on the tree of commit 11c9384, not committed). The present stack has a stronger negative temperature coefficient and balances the two.
 
 DC characterisation
 -------------------
