@@ -86,7 +86,7 @@ At VDD = 3.0 V and VCTRL = 2.5 V the source's mirror and output cascode share 0.
 2. The present stack, a cascode replica of 1 to 4 fingers of 14 um by 1 um over a level device of 6 um to 16 um by 4 um to 10 um, at 4 uA to 7 uA. The best lies 2.4 mV outside the windows (12 um by 8 um under three replica fingers at 5.5 uA), and the chosen one, at the cascode's own density with a copy of exactly a quarter of IBIAS, 4.3 mV outside. The level device's VSD rises from 0.29 V at -40 C to 0.38 V at 85 C, and the windows leave it only 0.336 V to 0.376 V at 85 C.
 3. A stack current with a falling temperature coefficient, from an nfet copy on IREF of another length than the sink's mirror, to slow that rise. Copies of 0.42 um to 5 um by 0.5 um to 8 um changed their current from -40 C to 85 C by factors of 0.83 to 1.13, and the factor differed by up to 0.15 between corners, more than the stack can take.
 
-Wider source devices, with lower saturation voltages, would give the cascode its margin, and that is a change of the sizing.
+Wider source devices, with lower saturation voltages, would give the cascode its margin, and that is a change of the sizing. A scratch ``make sizing`` run on commit 6eabefc with the cascodes' condition raised from saturation to 0.1 V above it (not committed) stopped with no VCASP window at ss 85 C for its chosen devices, so the sizing's present candidate choice does not reach it either.
 
 Power-up
 --------
