@@ -8,7 +8,7 @@ CONFIG := signoff/chargepump.toml
 timed = start=$$(date +%s); $(1); status=$$?; echo "stage $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 
 .PHONY: all test netlists layouts check-geometry signoff pytest pending env sink-dc sink-dc-flat sink-dc-short-cascode \
-	source-dc trim-dc model-range pelgrom pelgrom-check sizing sizing-check sizing-mc bias-startup refs-dc refs-mc clean
+	source-dc trim-dc model-range pelgrom pelgrom-check sizing sizing-check sizing-mc bias-startup refs-dc refs-mc opamp-ac clean
 
 all: netlists layouts signoff
 
@@ -72,6 +72,12 @@ sizing-check: env $(VENV)/installed
 # kaot_cp_bias makes, at the runs of the sizing, against the sizing's windows; two ngspice runs at once
 refs-dc: env netlists
 	@$(call timed,$(PY) -m kaot.chargepump.refs --netlists $(BUILD)/netlist --build $(BUILD)/refs-dc --jobs 2,refs-dc)
+
+# loop gain of kaot_cp_opamp through Tian's probe between OUT and INN, with the built bias, sink,
+# source and trim and plain steering switches, at every run, VCTRL 0.8 V to 2.5 V, four switch states
+# and codes 16 and 31, and the dummy node's error at every DC point; two ngspice runs at once
+opamp-ac: env netlists
+	@$(call timed,$(PY) -m kaot.chargepump.opampac --netlists $(BUILD)/netlist --build $(BUILD)/opamp-ac --jobs 2,opamp-ac)
 
 pytest: $(VENV)/installed
 	@$(call timed,$(PY) -m pytest -q,pytest)

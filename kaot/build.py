@@ -3,28 +3,28 @@ import sys
 import time
 from pathlib import Path
 
-from kaot.cells import CELLS
+from kaot.cells import CELLS, SCHEMATICS
 from kaot.export import export
 from kaot.geometry import intents, sidecar_path, write_sidecar
 from kaot.sizes import SIZES, load_sizes
 
 
-def _cells(sizes_path):
+def _cells(sizes_path, cells=CELLS):
     try:
         sizes = load_sizes(sizes_path)
     except (OSError, ValueError) as error:
         raise ValueError(f"{sizes_path}: cannot read the sizes: {error}") from None
-    missing = [f"{key} (for {name})" for name, (_, key) in CELLS.items() if key not in sizes]
+    missing = [f"{key} (for {name})" for name, (_, key) in cells.items() if key not in sizes]
     if missing:
         raise ValueError(f"{sizes_path}: no entry {', '.join(missing)}, and every cell is built from the one file")
-    for name, (cell, key) in CELLS.items():
+    for name, (cell, key) in cells.items():
         yield name, cell(sizes[key])
 
 
 def netlists(outdir, sizes_path=SIZES):
     folder = Path(outdir) / "netlist"
     folder.mkdir(parents=True, exist_ok=True)
-    for name, cell in _cells(sizes_path):
+    for name, cell in _cells(sizes_path, {**CELLS, **SCHEMATICS}):
         path = folder / f"{name}.spice"
         path.write_text(f"* {name}, written by kaot.build from {Path(sizes_path).name}\n" + cell.spice())
         print(f"netlist {path}")
