@@ -8,7 +8,7 @@ from pathlib import Path
 # does not describe the circuit meant.
 ERRORS = re.compile(r"^ *((Error|ERROR|Fatal|FATAL)\b|error:)|aborted|interrupted due to error|Undefined parameter"
                     r"|Unable to open|Too (few|many) parameters|singular matrix", re.M)
-FIGURE = re.compile(r"^([A-Za-z_][\w.]*) *= +(-?[0-9.]+e[-+][0-9]+)\s*$")
+FIGURE = re.compile(r"^([A-Za-z_][\w.]*) *= +(-?[0-9]+(?:\.[0-9]*)?e[-+][0-9]+)\s*$")
 
 # a run that has not ended by then has hung, and a hung run is a failed run
 TIMEOUT = 900

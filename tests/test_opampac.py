@@ -213,7 +213,7 @@ def test_garbled_figure_fails(good_run):
     folder, text = good_run
     name = f"dummy_mv_{opampac.points()[0].tag}".lower()
     lines = [f"{name} = 1.2.3e-01" if line.startswith(name) else line for line in text.splitlines()]
-    with pytest.raises(OpampAcError, match="garbled figure"):
+    with pytest.raises(OpampAcError, match="figures missing"):
         opampac.read_run(folder, "\n".join(lines))
 
 

@@ -42,3 +42,9 @@ def test_floating_gate_deck_fails_under_ngspice(tmp_path):
         ".control", "set num_threads=1", "op", "let x_v = v(d)", "print x_v", ".endc", ".end", ""])
     with pytest.raises(spice.SpiceError, match="singular matrix"):
         spice.run(deck, tmp_path, ["x_v"])
+
+
+@pytest.mark.parametrize("value", ["1.2.3e-01", "1.0e-0.1", "..e+01"])
+def test_figure_with_two_points_is_not_read(value):
+    with pytest.raises(spice.SpiceError, match="missing"):
+        spice.parse(f"x_v = {value}\n", ["x_v"])

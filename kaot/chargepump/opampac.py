@@ -228,13 +228,10 @@ def figure_names():
 
 def read_run(folder, text):
     """every point of one run: pm_deg, ugf_hz, dc_db, dummy_mv, iq_ua, and the duty points"""
-    # kaot.spice takes a figure such as 1.2.3e-01 for a number and fails on it with a ValueError
     try:
         figures = spice.parse(text, figure_names())
     except spice.SpiceError as error:
         raise OpampAcError(str(error)) from None
-    except ValueError as error:
-        raise OpampAcError(f"a garbled figure: {error}") from None
     garbled = [name for name in figure_names() if not math.isfinite(figures[name.lower()])]
     if garbled:
         raise OpampAcError(f"figures not finite: {', '.join(garbled[:4])}")
