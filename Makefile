@@ -79,6 +79,12 @@ refs-dc: env netlists
 opamp-ac: env netlists
 	@$(call timed,$(PY) -m kaot.chargepump.opampac --netlists $(BUILD)/netlist --build $(BUILD)/opamp-ac --jobs 2,opamp-ac)
 
+# make-before-break overlap, delay and UP/DN skew of kaot_cp_switch's schematic at the runs of the
+# sizing; not part of test. Two ngspice runs at once, one thread each
+.PHONY: switch-tran
+switch-tran: env netlists
+	@$(call timed,$(PY) -m kaot.chargepump.switchtran --netlists $(BUILD)/netlist --build $(BUILD)/switch-tran --jobs 2,switch-tran)
+
 pytest: $(VENV)/installed
 	@$(call timed,$(PY) -m pytest -q,pytest)
 

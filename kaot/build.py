@@ -14,11 +14,13 @@ def _cells(sizes_path, cells=CELLS):
         sizes = load_sizes(sizes_path)
     except (OSError, ValueError) as error:
         raise ValueError(f"{sizes_path}: cannot read the sizes: {error}") from None
-    missing = [f"{key} (for {name})" for name, (_, key) in cells.items() if key not in sizes]
+    # a cell with a tuple of keys is given those entries by key
+    missing = [f"{key} (for {name})" for name, (_, keys) in cells.items()
+               for key in ((keys,) if isinstance(keys, str) else keys) if key not in sizes]
     if missing:
         raise ValueError(f"{sizes_path}: no entry {', '.join(missing)}, and every cell is built from the one file")
-    for name, (cell, key) in cells.items():
-        yield name, cell(sizes[key])
+    for name, (cell, keys) in cells.items():
+        yield name, cell(sizes[keys] if isinstance(keys, str) else {key: sizes[key] for key in keys})
 
 
 def netlists(outdir, sizes_path=SIZES):

@@ -8,7 +8,8 @@ from kaot.sizes import load_sizes
 
 
 @pytest.mark.parametrize("stage", ["netlists", "layouts"])
-@pytest.mark.parametrize("cell, dropped", [(name, key) for name, (_, key) in CELLS.items()])
+@pytest.mark.parametrize("cell, dropped", [(name, key) for name, (_, keys) in CELLS.items()
+                                            for key in ((keys,) if isinstance(keys, str) else keys)])
 def test_sizes_file_without_a_cell_is_refused(tmp_path, capsys, stage, cell, dropped):
     sizes = load_sizes()
     del sizes[dropped]

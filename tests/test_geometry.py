@@ -15,6 +15,7 @@ from kaot.cells import CHECKED_SUBCELLS
 from kaot.chargepump.bias import NAME as BIAS
 from kaot.chargepump.sink import NAME as SINK, Sink
 from kaot.chargepump.source import NAME as SOURCE
+from kaot.chargepump.switch import NAME as SWITCH
 from kaot.chargepump.trim import NAME as TRIM
 from kaot.comparator.latch import NAME as LATCH
 from kaot.geometry import PREFIXES, check_cell, intents, main, sidecar_path, write_sidecar
@@ -671,7 +672,7 @@ def test_missing_top_cell_fails(tmp_path):
 def test_every_built_cell_states_its_checked_subcells():
     assert CHECKED_SUBCELLS == {SINK: {"ccm_": 1, "ring_": 1}, SOURCE: {"ccm_": 1, "ring_": 1},
                                 TRIM: {"bin_": 1, "ring_": 2}, CTEST: {}, LATCH: {"xcp_": 2, "ring_": 2},
-                                BIAS: {"ring_": 2}}
+                                BIAS: {"ring_": 2}, SWITCH: {"ring_": 2}}
     assert list(CHECKED_SUBCELLS) == list(cells.CELLS)
 
 

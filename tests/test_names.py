@@ -1,6 +1,7 @@
 import pytest
 
 from kaot.chargepump.bias import PARTS as BIAS_PARTS, Bias
+from kaot.chargepump.switch import PARTS as SWITCH_PARTS, Switch
 from kaot.primitives.base import NAME_LIMIT, cell_name, check_name, device_code
 from kaot.primitives.mirror import Mirror
 from kaot.primitives.mos import Mos
@@ -128,4 +129,21 @@ def test_every_bias_size_changes_the_ring_block_names():
         for key, step in (("w", GRID.nm), ("l", GRID.nm), ("fingers", 1)):
             sizes = size_grid("bias")["smallest"]
             sizes[part][key] += step
+            assert not first & names(sizes), (part, key)
+
+
+def test_every_switch_size_changes_the_ring_block_names():
+    # the switch's blocks are named from both of its entries
+    def names(sizes):
+        cell = Switch(sizes)
+        return {cell._block_name(kind) for kind in ("nwell", "psub")}
+
+    first = names(size_grid("switch")["smallest"])
+    assert len(first) == 2
+    for name in first:
+        assert check_name(name) == name and name.startswith("kaot_cp_switch_")
+    for part, (entry, _) in SWITCH_PARTS.items():
+        for key, step in (("w", GRID.nm), ("l", GRID.nm), ("fingers", 1)):
+            sizes = size_grid("switch")["smallest"]
+            sizes[entry][part][key] += step
             assert not first & names(sizes), (part, key)

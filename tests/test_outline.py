@@ -6,6 +6,7 @@ from kaot.calibration.ctest import Ctest
 from kaot.chargepump.bias import Bias
 from kaot.chargepump.sink import Sink
 from kaot.chargepump.source import Source
+from kaot.chargepump.switch import Switch
 from kaot.chargepump.trim import Trim
 from kaot.comparator.latch import Latch
 from kaot.tech import rules
@@ -30,7 +31,8 @@ KEEP = {
 }
 
 # each cell and the grid of sizes it is built at
-GRIDS = [(Sink, "sink"), (Source, "source"), (Trim, "trim"), (Latch, "latch"), (Ctest, "mim"), (Bias, "bias")]
+GRIDS = [(Sink, "sink"), (Source, "source"), (Trim, "trim"), (Latch, "latch"), (Ctest, "mim"), (Bias, "bias"),
+         (Switch, "switch")]
 BUILDS = [(cell, grid, case) for cell, grid in GRIDS for case in sorted(size_grid(grid))]
 
 

@@ -7,6 +7,7 @@ import pytest
 from kaot.chargepump.bias import Bias
 from kaot.chargepump.sink import Sink
 from kaot.chargepump.source import Source
+from kaot.chargepump.switch import PARTS as SWITCH_PARTS, Switch
 from kaot.chargepump.trim import Trim
 from kaot.comparator.latch import Latch
 from kaot.primitives.binary import Binary
@@ -25,7 +26,7 @@ REFUSED = [LOW + STEP, HIGH - STEP]
 REFUSALS = json.loads((CASES / "pfet_band_refusals.json").read_text())
 
 # parts of a cell's sizes that are drawn in pfets without naming the device
-PFET_PARTS = ("pmos", "unit", "switch", "inverter_p", "p_level", "p_replica")
+PFET_PARTS = ("pmos", "unit", "switch", "inverter_p", "p_level", "p_replica", "pass_p", "up_gate_p", "dn_gate_p")
 
 
 def smallest(grid):
@@ -37,6 +38,14 @@ def cell(kind, grid, part):
         sizes = smallest(grid)
         sizes[part]["l"] = length
         return kind(sizes)
+    return make
+
+
+def switch_cell(part):
+    def make(length):
+        sizes = smallest("switch")
+        sizes[SWITCH_PARTS[part][0]][part]["l"] = length
+        return Switch(sizes)
     return make
 
 
@@ -61,6 +70,8 @@ PFET_GENERATORS.update({
     "latch_pmos": (cell(Latch, "latch", "pmos"), ""),
     "bias_p_level": (cell(Bias, "bias", "p_level"), "p_level."),
     "bias_p_replica": (cell(Bias, "bias", "p_replica"), "p_replica."),
+    **{f"switch_{part}": (switch_cell(part), f"{entry}.{part}.")
+       for part, (entry, device) in SWITCH_PARTS.items() if device == P},
 })
 
 NFET_GENERATORS = dict(primitives(N))
@@ -74,6 +85,7 @@ NFET_GENERATORS.update({
     "bias_n_replica": cell(Bias, "bias", "n_replica"),
     "bias_opamp_copy": cell(Bias, "bias", "opamp_copy"),
     "bias_opamp_cascode": cell(Bias, "bias", "opamp_cascode"),
+    **{f"switch_{part}": switch_cell(part) for part, (_, device) in SWITCH_PARTS.items() if device == N},
 })
 
 

@@ -77,6 +77,8 @@ class Bias:
     ports = PORTS
     sizes_key = "bias"
     checked_subcells = {"ring_": 2}
+    instances = DEVICES
+    ring_rows = RINGS
 
     def __init__(self, sizes=None):
         sizes = load_sizes()[self.sizes_key] if sizes is None else sizes
@@ -96,7 +98,7 @@ class Bias:
 
     def spice(self):
         body = [f".subckt {self.name} {' '.join(self.ports)}"]
-        for instance, part, nodes in DEVICES:
+        for instance, part, nodes in self.instances:
             body.append(f"{instance} {' '.join(nodes)} {self.parts[part].cellname}")
         body.append(f".ends {self.name}")
         parts = {}
@@ -107,9 +109,9 @@ class Bias:
     # placement, in tracks
 
     def _plan(self):
-        devices = {instance: (part, nodes) for instance, part, nodes in DEVICES}
-        self.nets = {kind: {} for kind in RINGS}
-        for kind, (_, order) in RINGS.items():
+        devices = {instance: (part, nodes) for instance, part, nodes in self.instances}
+        self.nets = {kind: {} for kind in self.ring_rows}
+        for kind, (_, order) in self.ring_rows.items():
             for instance in order:
                 part, nodes = devices[instance]
                 for terminal, net in zip(TERMINALS, nodes):
@@ -117,15 +119,16 @@ class Bias:
 
         # one met3 column for each net that joins two bars or leaves its ring. A net that stays in
         # one ring shares its column with a net of the other ring, and a crossing net has its own.
-        supplies = {supply for supply, _ in RINGS.values()}
-        crossing = [net for net in self.nets["psub"] if net in self.nets["nwell"] and net not in supplies]
+        # A ring's supply crosses too when a device of the other ring has a terminal on it.
+        supplies = {supply for supply, _ in self.ring_rows.values()}
+        crossing = [net for net in self.nets["psub"] if net in self.nets["nwell"]]
         local = {kind: [net for net, ends in nets.items()
                         if net not in supplies and net not in crossing and len(ends) > 1]
                  for kind, nets in self.nets.items()}
         slots = max(len(nets) for nets in local.values())
         self.crossing = crossing
         self.columns = {kind: {net: k for k, net in enumerate(nets)} for kind, nets in local.items()}
-        for kind in RINGS:
+        for kind in self.ring_rows:
             self.columns[kind].update({net: slots + k for k, net in enumerate(crossing)})
 
         # devices at one left edge, the columns right of the widest and both rings as wide
@@ -136,7 +139,7 @@ class Bias:
         last = coordinate(joins.vgrid, self.first_column + slots + len(crossing) - 1) + TRACK // 2
         inner_w = -(-last // TRACK) + CLEARANCE - INNER
         self.rows, self.rings = {}, {}
-        for kind, (_, order) in RINGS.items():
+        for kind, (_, order) in self.ring_rows.items():
             y = INNER + CLEARANCE
             self.rows[kind] = {}
             for instance in order:
@@ -161,13 +164,13 @@ class Bias:
         design = Design(name=kind, libname="kaot")
         ring = self.rings[kind].template().generate(name="ring")
         design.place(ring, place, [0, 0])
-        parts = {instance: part for instance, part, _ in DEVICES}
+        parts = {instance: part for instance, part, _ in self.instances}
         placed = {}
         for instance, y in self.rows[kind].items():
             placed[instance] = self.parts[parts[instance]].template().generate(name=instance.lower())
             design.place(placed[instance], place, [self.devices_x, y])
 
-        supply = RINGS[kind][0]
+        supply = self.ring_rows[kind][0]
         ring_left = self.rings[kind].straps()[0]
         pins = {supply: _named(supply, ring.pins["B"])}
         for net, ends in self.nets[kind].items():
@@ -175,12 +178,12 @@ class Bias:
             if net == supply:
                 for pin in bars_of_net:
                     horizontal_link(design, bars, pin, ring_left)
-            elif net in self.columns[kind]:
+            if net in self.columns[kind]:
                 column = self.first_column + self.columns[kind][net]
                 pins[net] = _column(design, bars, joins, net, bars_of_net, column)
-            else:
+            elif net != supply:
                 pins[net] = _named(net, bars_of_net[0])
-        pins = {net: pin for net, pin in pins.items() if net in PORTS or net in self.crossing}
+        pins = {net: pin for net, pin in pins.items() if net in self.ports or net in self.crossing}
         return Block(self._block_name(kind), design, pins, np.array(self.rings[kind].size))
 
     def layout(self):
@@ -206,7 +209,7 @@ class Bias:
         for layer in ("hvi", "prbndry"):
             design.append(Rect(xy=[[0, 0], [width, height]], layer=[layer, "drawing"]))
 
-        for port in PORTS:
+        for port in self.ports:
             block = nwell if port in nwell.pins else psub
             label(design, port, block.pins[port])
         return design

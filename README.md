@@ -24,6 +24,7 @@ KAOT is a Python layout library for SKY130 thick-oxide analog design. Its primit
 | `make sizing-mc` | the fixed-seed Monte Carlo of the sized current path and of one trim-unit pair against the sizing's predictions (see the sizing Monte Carlo document) |
 | `make bias-startup` | the power-up transients of kaot_cp_bias with the sink, source and trim at every run, with the supply ramped in 1 us and 100 us and IBIAS present from the start or 10 us late, its settling times against 50 us, and its operating points from forced starts |
 | `make refs-dc` | the saturation margin of every mirror, cascode and trim unit of the sink, source and trim on their schematics, with the cascode gates that kaot_cp_bias makes, at VCTRL = 0.8, 1.65 and 2.5 V and codes 0, 16 and 31 at the sizing's eleven runs, and those gates against the sizing's windows |
+| `make switch-tran` | the switching transient of kaot_cp_switch's schematic at the sizing's eleven runs, with ideal 20 uA sources on UPIN and DNIN and VCTRL and DUMMY held at 1.65 V: the make-before-break overlap of each pair at every edge of UP and DN, the delay to the VCTRL switch and the UP/DN skew for each edge direction |
 | `make refs-mc` | the fixed-seed Monte Carlo of IUP - IDN through the built bias, sink, source and trim at code 16, against the same predictions (see the sizing Monte Carlo document) |
 | `make opamp-ac` | the loop gain of kaot_cp_opamp through Tian's probe between OUT and INN, with the built bias, sink, source and trim and plain steering switches, at the sizing's eleven runs, VCTRL 0.8 V to 2.5 V, all four switch states and codes 16 and 31, and V(DUMMY) - VCTRL at every DC point; `--second` gives the hand estimates (see the kaot_cp_opamp datasheet) |
 | `make model-range` | one run at each edge of the kit's model bins for both thick-oxide devices, the source of the width and length limits in kaot/tech/rules.py |
