@@ -103,7 +103,7 @@ A finding is high where a row of the specification or the geometry check would f
      - The op-amp's phase margin, good at the ends of the VCTRL range, falls to about 41 degrees where both input pairs conduct, around the 1.65 V of the calibration, and no DC row sees the ringing.
      - medium
      - An opamp bench measures the phase margin from 0.8 V to 2.5 V in 0.1 V steps at every corner, held at 45 degrees or more by a row of the project's configuration.
-     - None yet. Step 4 (charge-pump schematic with the op-amp).
+     - ``make opamp-ac`` measures the loop gain of the op-amp's schematic through Tian's probe between OUT and INN with the built bias, sink, source and trim and plain steering switches, from 0.8 V to 2.5 V in 0.1 V steps, in all four switch states and at codes 16 and 31, at every corner at -40 C and 85 C: at least 58.5 degrees, at ff -40 C, VCTRL = 2.1 V, DN high, code 31 (kaot_cp_opamp datasheet; tests/test_opampac.py: test_two_pole_margin_by_hand and test_worst_point). The sign-off bench on the extracted cells and its row: none yet, step 4c.
    * - R19
      - The rule of 0.1 V of mirror margin bounds one edge of the cascode-gate window only, and a low PMOS cascode gate let the source droop 1.1% from 1.65 V to 2.5 V against the 0.3% budget.
      - high
@@ -128,12 +128,12 @@ A finding is high where a row of the specification or the geometry check would f
      - With DN high, UP low and the trim at code 31 the op-amp sinks about 1.05 ICP, 23 uA at the top of the icp row, and an output stage that clips lets the dummy node run to a rail while every current row still passes.
      - high
      - The output stage is sized for 23 uA sunk and 22 uA sourced, the benches print dummy_mv at every DC point, held to at most 5 mV, and the opamp bench sweeps all four switch states at codes 16 and 31.
-     - None yet. Step 4c (kaot_cp_opamp and the opamp bench).
+     - ``make opamp-ac`` prints dummy_mv at every DC point in all four switch states at codes 16 and 31, at most 1.345 mV, and a duty check with IBIAS at 22 uA that draws up to 22.85 uA from the op-amp, short of the 23 uA (kaot:miss:opamp_sink_duty; tests/test_opampac.py: test_dummy_error_beyond_the_limit_fails). The dummy_mv and pm_deg rows on the extracted cells: none yet, step 4c.
    * - R24
      - The opamp bench was to instantiate kaot_cp, whose ports hide DUMMY and the buffer's feedback, so no loop-gain probe could be placed.
      - medium
      - kaot_cp_opamp has separate INP, INN and OUT ports with INN tied to OUT in kaot_cp, and the bench puts its probe between OUT and INN on the extracted cells.
-     - None yet. Step 4c (kaot_cp_opamp and the opamp bench).
+     - kaot_cp_opamp has INP, INN and OUT as separate ports (tests/test_opamp.py), and ``make opamp-ac`` puts Tian's probe between OUT and INN on the schematics. The probe on the extracted cells: none yet, step 4c.
    * - R25
      - The trim unit was sized by gate area alone, and a unit on the UP mirror's gate cannot reach 50 um2 at about 60 nA within the model's 20.2 um length, while a long narrow unit in strong inversion meets both conditions of R2 at far less area.
      - medium

@@ -56,7 +56,7 @@ T = -1 / (1 - 1 / (2 (I1 V2 - V1 I2) - V1 - I2)),
 
 with V the AC voltage of INN and I the current through the series source, 1 for the voltage and 2 for the current injection. The unity-gain frequency is the first crossing of |T| = 1, interpolated on log frequency, and the phase margin is the least over every crossing. A point whose loop gain starts below unity, whose phase at 1 Hz is more than 45 degrees from zero, which never falls below unity by 10 GHz, or whose data is missing or garbled fails the run. Each run has 144 points (18 VCTRL values, four switch states, codes 16 and 31). After them IBIAS is raised to 22 uA, the top of the icp row, and dummy_mv is read again at code 31 with DN high and UP low and with UP high and DN low, where the op-amp sinks about 23 uA and sources about 22 uA.
 
-On commit 9da8c4c with these changes applied (not yet committed), the run gave:
+On commit f1dd0ea ``make opamp-ac`` gave, in 479 s (the same figures as the first run on the working tree of commit 9da8c4c with the cell):
 
 =======  ======  ======================  ========  =====================  ========  ===========  ===========  =====
 run      worst   where (VCTRL, state,    worst     where                  at 22 uA  sunk (uA)    sourced      iq
@@ -80,7 +80,7 @@ Every point holds 45 degrees and 5 mV. The least margin, 58.5 degrees at ff -40 
 Second calculations
 -------------------
 
-``python -m kaot.chargepump.opampac --second --build build/opamp-ac`` on the same tree runs the bench at tt 27 C, reads the operating point at VCTRL = 1.65 V and code 16 with UP and DN low, and estimates the phase margin from the poles of a two-stage Miller amplifier. The node capacitances are sums of the devices' gate capacitance (cgg), drain junction (capbd) and gate-drain overlap (cgdo) from the operating point, and the MIM capacitance is the kit model's value.
+``python -m kaot.chargepump.opampac --second --build build/opamp-ac`` on commit b25dbd1 runs the bench at tt 27 C, reads the operating point at VCTRL = 1.65 V and code 16 with UP and DN low, and estimates the phase margin from the poles of a two-stage Miller amplifier. The node capacitances are sums of the devices' gate capacitance (cgg), drain junction (capbd) and gate-drain overlap (cgdo) from the operating point, and the MIM capacitance is the kit model's value.
 
 ==============================================  ==============================
 figure                                          value

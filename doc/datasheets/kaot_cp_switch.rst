@@ -70,7 +70,7 @@ Switching transient
 - delay, from the input at VDD/2 to the moment when the VCTRL switch carries half of its pair's current.
 - skew, the UP delay less the DN delay, for rising and for falling inputs.
 
-The target fails on an ngspice error, a missing or garbled figure or waveform, a pair that has not switched over by the end of its window, and an edge that breaks before it makes, which it names. The run on the working tree of commit 9da8c4c plus the uncommitted cell gave, in ps:
+The target fails on an ngspice error, a missing or garbled figure or waveform, a pair that has not switched over by the end of its window, and an edge that breaks before it makes, which it names. The run on commit 448da03 gave, in ps (the same figures as the first run on the working tree of commit 9da8c4c with the cell):
 
 ==========  =======  =======  =======  =======  ======  ======  ======  ======  ======  ======
 run         UP rise  UP fall  DN rise  DN fall  UP      UP      DN      DN      skew    skew

@@ -56,7 +56,7 @@ These come with the machine image, not from a package registry. Debian serves ng
 | kaot/symmetry.py | the check of a built cell against its mirror image about a vertical line, used by the latch's tests |
 | kaot/tech | SKY130 layers, the design-rule values under the kit's rule names, and the laygo2 grids with via templates |
 | kaot/primitives | thick-oxide MOS (mos_), 1-D common-centroid mirror (ccm_), binary-weighted array (bin_) and cross-coupled pair (xcp_), each row with its own body tap and stacked rows joined by side columns (array.py), the psub and nwell guard rings (ring_) and the cap_mim_m3_1 array (mim_) |
-| kaot/chargepump | kaot_cp_sink, kaot_cp_source, the UP trim kaot_cp_trim, the cascode bias kaot_cp_bias, the Pelgrom measurement, the charge-pump sizing with its Monte Carlo, the refs-dc margins, the bias power-up runs and the sizes file of every cell |
+| kaot/chargepump | kaot_cp_sink, kaot_cp_source, the UP trim kaot_cp_trim, the cascode bias kaot_cp_bias, the steering switches kaot_cp_switch, the op-amp kaot_cp_opamp (schematic only), the Pelgrom measurement, the charge-pump sizing with its Monte Carlo, the refs-dc margins, the bias power-up runs and the sizes file of every cell |
 | kaot/calibration | the test capacitor kaot_ctest |
 | kaot/comparator | kaot_comp_latch, the comparator's cross-coupled latch |
 | signoff | the locked specification, the sign-off configuration and the pending list |
