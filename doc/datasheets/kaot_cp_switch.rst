@@ -119,7 +119,7 @@ Layout
 
 The cell is built by kaot/chargepump/switch.py in the same way as kaot_cp_bias, whose placement and routing it uses: the ten pfets stand in one column inside an nwell ring and the ten nfets in one column inside a psub ring below it, each ring with its devices a subcell of its own, so that each ring guards the devices of its own cell. The switches sit next to the gap between the rings. Every net that joins several devices runs on a met3 column to the right of the devices, and the nets that both rings share cross the gap on their columns in the top cell. Because the pass gates' gates sit on the other ring's supply, VDD and VSS cross too. One thick-oxide marker and the outline cover both rings and the gap. Every port is labelled on its met3 column.
 
-With the committed sizes the outline measures 23.92 um by 138.46 um (3312 um2), against the 1500 um2 that the sizing's area estimate allows for the cell. The cell passed DRC, LVS and extraction in ``signoff run signoff/chargepump.toml --only drc,lvs,pex`` on the working tree of commit 9da8c4c plus the uncommitted cell, with 488 fF of extracted wiring, and ``make check-geometry`` finds both rings closed around their devices. Two further size sets of tests/cases/switch_size_grid.json (band_edges_odd_lengths, 3807 um2, and many_fingers, 13286 um2) passed DRC, LVS and extraction in scratch configurations, one a set, and the seven sets of that file build and pass the geometry and outline tests.
+With the committed sizes the outline measures 23.92 um by 138.46 um (3312 um2), against the 1500 um2 that the sizing's area estimate allows for the cell. The cell passed DRC, LVS and extraction in ``signoff run signoff/chargepump.toml --only drc,lvs,pex`` on the working tree of commit 9da8c4c with the cell, with 488 fF of extracted wiring, and again in the whole ``signoff run signoff/chargepump.toml`` on commit bd0525d, and ``make check-geometry`` finds both rings closed around their devices. Two further size sets of tests/cases/switch_size_grid.json (band_edges_odd_lengths, 3807 um2, and many_fingers, 13286 um2) passed DRC, LVS and extraction in scratch configurations, one a set, and the seven sets of that file build and pass the geometry and outline tests.
 
 Not covered
 -----------
