@@ -32,3 +32,22 @@ def flat(layout, cell, layer):
     if index is None:
         return kdb.Region()
     return kdb.Region(cell.begin_shapes_rec(index)).merged()
+
+
+def assert_rings_guard_their_blocks(layout, cell_name, pfet_cells, nfet_cells):
+    """the top cell places two blocks and no device, each block one ring with the devices of its kind"""
+    top = layout.cell(cell_name)
+    placed = [layout.cell(instance.cell_index).name for instance in top.each_inst()]
+    assert len(placed) == 2 and all(name.startswith(f"{cell_name}_") for name in placed)
+    kinds = {}
+    for instance in top.each_inst():
+        block = layout.cell(instance.cell_index)
+        children = [layout.cell(child.cell_index).name for child in block.each_inst()]
+        rings = [name for name in children if name.startswith("ring_")]
+        assert len(rings) == 1, block.name
+        kind = rings[0].split("_")[1]
+        devices = {name for name in children if name.startswith("mos_")}
+        assert devices and {name.split("_")[1] for name in devices} == {"p" if kind == "nwell" else "n"}
+        kinds[kind] = devices
+    assert kinds["nwell"] == set(pfet_cells)
+    assert kinds["psub"] == set(nfet_cells)

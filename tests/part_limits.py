@@ -7,10 +7,32 @@ from kaot.tech import rules
 from kaot.tech.rules import RuleError
 
 
-def assert_band_is_for_pfets_only(build, sizes, part):
+# lengths just inside the band of pfet lengths that the rules refuse, and its two edges
+BAND_INSIDE = (rules.PFET_L_BAND_LOW.nm + rules.GRID.nm, 2000, rules.PFET_L_BAND_HIGH.nm - rules.GRID.nm)
+BAND_EDGES = (rules.PFET_L_BAND_LOW.nm, rules.PFET_L_BAND_HIGH.nm)
+
+
+def _part(sizes, part, entry):
+    return (sizes[entry] if entry else sizes)[part]
+
+
+def assert_pfet_band_refused(build, sizes, part, length, entry=None):
+    """a pfet part inside the band is refused, named with its entry when the cell reads several"""
+    _part(sizes, part, entry)["l"] = length
+    name = re.escape(f"{entry}.{part}" if entry else part)
+    with pytest.raises(RuleError, match=rf"^{name}\.l: l = {length} nm .*pfet impact ionisation"):
+        build(sizes)
+
+
+def assert_pfet_band_edge_accepted(build, sizes, part, length, entry=None):
+    _part(sizes, part, entry)["l"] = length
+    build(sizes)
+
+
+def assert_band_is_for_pfets_only(build, sizes, part, entry=None):
     """an nfet part builds at lengths inside the pfet band"""
-    for length in (rules.PFET_L_BAND_LOW.nm + rules.GRID.nm, 2000, rules.PFET_L_BAND_HIGH.nm - rules.GRID.nm):
-        sizes[part]["l"] = length
+    for length in BAND_INSIDE:
+        _part(sizes, part, entry)["l"] = length
         build(sizes)
 
 

@@ -4,8 +4,9 @@ import pytest
 
 from kaot.chargepump.opamp import NAME, PARTS, PORTS, Opamp
 from kaot.sizes import load_sizes
-from kaot.tech import rules
 from kaot.tech.rules import RuleError
+from tests.part_limits import (BAND_EDGES, BAND_INSIDE, assert_band_is_for_pfets_only, assert_pfet_band_edge_accepted,
+                               assert_pfet_band_refused)
 from tests.test_mos import parse_devices
 
 PFET_PARTS = [part for part, (_, device, _) in PARTS.items() if device == "pfet_g5v0d10v5"]
@@ -121,28 +122,20 @@ def test_missing_key_refused(part, key):
 
 
 @pytest.mark.parametrize("part", PFET_PARTS)
-@pytest.mark.parametrize("length", [rules.PFET_L_BAND_LOW.nm + rules.GRID.nm, 2000,
-                                    rules.PFET_L_BAND_HIGH.nm - rules.GRID.nm])
+@pytest.mark.parametrize("length", BAND_INSIDE)
 def test_pfet_length_in_the_band_refused(part, length):
-    entry = sizes()
-    entry[part]["l"] = length
-    with pytest.raises(RuleError, match=rf"^{part}\.l: l = {length} nm .*pfet impact ionisation"):
-        Opamp(entry)
+    assert_pfet_band_refused(Opamp, sizes(), part, length)
 
 
 @pytest.mark.parametrize("part", PFET_PARTS)
-@pytest.mark.parametrize("length", [rules.PFET_L_BAND_LOW.nm, rules.PFET_L_BAND_HIGH.nm])
+@pytest.mark.parametrize("length", BAND_EDGES)
 def test_pfet_length_at_the_band_edges_accepted(part, length):
-    entry = sizes()
-    entry[part]["l"] = length
-    Opamp(entry)
+    assert_pfet_band_edge_accepted(Opamp, sizes(), part, length)
 
 
 @pytest.mark.parametrize("part", NFET_PARTS)
 def test_band_applies_to_pfets_only(part):
-    entry = sizes()
-    entry[part]["l"] = 2000
-    Opamp(entry)
+    assert_band_is_for_pfets_only(Opamp, sizes(), part)
 
 
 @pytest.mark.parametrize("ratio", [[4, 2], [4, 2, 1, 1], "4:2:1", [4, 2.5, 1], [4, True, 1]])

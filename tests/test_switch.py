@@ -15,7 +15,9 @@ from kaot.sizes import load_sizes
 from kaot.tech import rules
 from kaot.tech.layers import LABEL
 from kaot.tech.rules import RuleError
-from tests.gds import labels_of
+from tests.gds import assert_rings_guard_their_blocks, labels_of
+from tests.part_limits import (BAND_EDGES, BAND_INSIDE, assert_band_is_for_pfets_only, assert_pfet_band_edge_accepted,
+                               assert_pfet_band_refused)
 from tests.test_mos import parse_devices
 
 CASES = Path(__file__).parent / "cases"
@@ -147,22 +149,9 @@ def test_port_labels_on_metal(committed_layout):
 
 def test_each_ring_guards_its_own_block(committed_layout):
     cell, _, layout = committed_layout
-    top = layout.cell(cell.name)
-    placed = [layout.cell(instance.cell_index).name for instance in top.each_inst()]
-    assert len(placed) == 2 and all(name.startswith(f"{NAME}_") for name in placed)
-    kinds = {}
-    for instance in top.each_inst():
-        block = layout.cell(instance.cell_index)
-        children = [layout.cell(child.cell_index).name for child in block.each_inst()]
-        rings = [name for name in children if name.startswith("ring_")]
-        assert len(rings) == 1, block.name
-        kind = rings[0].split("_")[1]
-        devices = {name for name in children if name.startswith("mos_")}
-        assert devices and {name.split("_")[1] for name in devices} == {"p" if kind == "nwell" else "n"}
-        kinds[kind] = devices
     parts = {part: mos.cellname for part, mos in cell.parts.items()}
-    assert kinds["nwell"] == {parts[part] for part in PFETS}
-    assert kinds["psub"] == {parts[part] for part in NFETS}
+    assert_rings_guard_their_blocks(layout, cell.name, [parts[part] for part in PFETS],
+                                    [parts[part] for part in NFETS])
 
 
 @pytest.mark.parametrize("case", sorted(GRID))
@@ -194,29 +183,20 @@ def test_size_grid_spans_the_legal_range():
 # refusals
 
 @pytest.mark.parametrize("part", PFETS)
-@pytest.mark.parametrize("length", [rules.PFET_L_BAND_LOW.nm + rules.GRID.nm, 2000,
-                                    rules.PFET_L_BAND_HIGH.nm - rules.GRID.nm])
+@pytest.mark.parametrize("length", BAND_INSIDE)
 def test_pfet_length_in_the_band_refused(part, length):
-    sizes = small()
-    sizes[entry(part)][part]["l"] = length
-    with pytest.raises(RuleError, match=rf"^{entry(part)}\.{part}\.l: l = {length} nm .*pfet impact ionisation"):
-        Switch(sizes)
+    assert_pfet_band_refused(Switch, small(), part, length, entry(part))
 
 
 @pytest.mark.parametrize("part", PFETS)
-@pytest.mark.parametrize("length", [rules.PFET_L_BAND_LOW.nm, rules.PFET_L_BAND_HIGH.nm])
+@pytest.mark.parametrize("length", BAND_EDGES)
 def test_pfet_length_at_the_band_edges_accepted(part, length):
-    sizes = small()
-    sizes[entry(part)][part]["l"] = length
-    Switch(sizes)
+    assert_pfet_band_edge_accepted(Switch, small(), part, length, entry(part))
 
 
 @pytest.mark.parametrize("part", NFETS)
 def test_band_applies_to_pfets_only(part):
-    for length in (rules.PFET_L_BAND_LOW.nm + rules.GRID.nm, 2000, rules.PFET_L_BAND_HIGH.nm - rules.GRID.nm):
-        sizes = small()
-        sizes[entry(part)][part]["l"] = length
-        Switch(sizes)
+    assert_band_is_for_pfets_only(Switch, small(), part, entry(part))
 
 
 @pytest.mark.parametrize("part", PARTS)
