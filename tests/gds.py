@@ -1,5 +1,6 @@
 import klayout.db as kdb
 
+from kaot.geometry import check_cell
 from kaot.tech.layers import DRAWING
 
 
@@ -51,3 +52,12 @@ def assert_rings_guard_their_blocks(layout, cell_name, pfet_cells, nfet_cells):
         kinds[kind] = devices
     assert kinds["nwell"] == set(pfet_cells)
     assert kinds["psub"] == set(nfet_cells)
+
+
+def assert_two_ring_cell_builds(cell, folder, gds, ports):
+    """a built cell of two guarded blocks passes the geometry check with both rings, alone at the top,
+    with every port labelled"""
+    assert check_cell(folder, cell.name) == ([], sorted([cell.nwell_ring.cellname, cell.psub_ring.cellname]))
+    layout = read(gds)
+    assert [top.name for top in layout.top_cells()] == [cell.name]
+    assert set(labels_of(layout, layout.cell(cell.name))) == set(ports)

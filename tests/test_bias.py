@@ -12,7 +12,7 @@ from kaot.sizes import load_sizes
 from kaot.tech import rules
 from kaot.tech.layers import LABEL
 from kaot.tech.rules import RuleError
-from tests.gds import assert_rings_guard_their_blocks, labels_of
+from tests.gds import assert_rings_guard_their_blocks, assert_two_ring_cell_builds, labels_of
 from tests.part_limits import (BAND_EDGES, BAND_INSIDE, assert_band_is_for_pfets_only, assert_length_limits,
                                assert_pfet_band_edge_accepted, assert_pfet_band_refused, assert_width_limits)
 from tests.test_mos import parse_devices
@@ -124,12 +124,7 @@ def test_each_ring_guards_its_own_block(committed_layout):
 
 @pytest.mark.parametrize("case", sorted(GRID))
 def test_size_grid_builds(case, grid_builds):
-    cell, folder, gds = grid_builds(Bias, "bias", case)
-    assert check_cell(folder, cell.name) == ([], expected_subcells(cell))
-    layout = kdb.Layout()
-    layout.read(str(gds))
-    assert [top.name for top in layout.top_cells()] == [cell.name]
-    assert set(labels_of(layout, layout.cell(cell.name))) == set(PORTS)
+    assert_two_ring_cell_builds(*grid_builds(Bias, "bias", case), PORTS)
 
 
 def test_size_grid_spans_the_legal_range():

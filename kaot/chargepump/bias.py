@@ -2,7 +2,7 @@ import numpy as np
 from laygo2.object.database import Design
 from laygo2.object.physical import Pin, Rect
 
-from kaot.primitives.base import cell_name
+from kaot.primitives.base import cell_name, cell_netlist, named_part
 from kaot.primitives.block import Block
 from kaot.primitives.mos import Mos
 from kaot.primitives.ring import INNER, Ring
@@ -90,21 +90,11 @@ class Bias:
         self.parts = {}
         for part, device in PARTS.items():
             entry = sizes[part]
-            try:
-                self.parts[part] = Mos(device, entry["w"], entry["l"], entry["fingers"])
-            except RuleError as error:
-                raise RuleError(f"{part}.{error}") from None
+            self.parts[part] = named_part(part, lambda: Mos(device, entry["w"], entry["l"], entry["fingers"]))
         self._plan()
 
     def spice(self):
-        body = [f".subckt {self.name} {' '.join(self.ports)}"]
-        for instance, part, nodes in self.instances:
-            body.append(f"{instance} {' '.join(nodes)} {self.parts[part].cellname}")
-        body.append(f".ends {self.name}")
-        parts = {}
-        for mos in self.parts.values():
-            parts.setdefault(mos.cellname, mos.spice())
-        return "".join(parts.values()) + "\n".join(body) + "\n"
+        return cell_netlist(self.name, self.ports, self.instances, self.parts)
 
     # placement, in tracks
 

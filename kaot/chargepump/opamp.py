@@ -1,5 +1,6 @@
 from numbers import Integral
 
+from kaot.primitives.base import cell_netlist, named_part
 from kaot.primitives.mim import Mim
 from kaot.primitives.mirror import Mirror
 from kaot.primitives.mos import Mos
@@ -71,20 +72,10 @@ class Opamp:
         self.sizes = sizes
         self.parts = {}
         for part, (kind, device, _) in PARTS.items():
-            try:
-                self.parts[part] = _build(kind, device, sizes[part], MIRRORS.get(part))
-            except RuleError as error:
-                raise RuleError(f"{part}.{error}") from None
+            self.parts[part] = named_part(part, lambda: _build(kind, device, sizes[part], MIRRORS.get(part)))
 
     def spice(self):
-        body = [f".subckt {self.name} {' '.join(self.ports)}"]
-        for instance, part, nodes in DEVICES:
-            body.append(f"{instance} {' '.join(nodes)} {self.parts[part].cellname}")
-        body.append(f".ends {self.name}")
-        parts = {}
-        for primitive in self.parts.values():
-            parts.setdefault(primitive.cellname, primitive.spice())
-        return "".join(parts.values()) + "\n".join(body) + "\n"
+        return cell_netlist(self.name, self.ports, DEVICES, self.parts)
 
 
 def _build(kind, device, entry, drains):

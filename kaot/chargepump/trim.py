@@ -4,7 +4,7 @@ import numpy as np
 from laygo2.object.database import Design
 from laygo2.object.physical import Rect
 
-from kaot.primitives.base import cell_name
+from kaot.primitives.base import cell_name, named_part
 from kaot.primitives.binary import Binary
 from kaot.primitives.block import Block
 from kaot.primitives.mos import Mos
@@ -36,14 +36,6 @@ RING_GAP = 2
 VIA2 = rules.VIA2_SIZE.nm // 2
 MET2_PAD = VIA2 + rules.MET2_VIA2_ENCLOSE_END.nm
 MET3_END = VIA2 + rules.MET3_VIA2_ENCLOSE.nm
-
-
-def _part(part, make):
-    # the primitives name the bare parameter, so the message gains the part it belongs to
-    try:
-        return make()
-    except RuleError as error:
-        raise RuleError(f"{part}.{error}") from None
 
 
 def _track(pin):
@@ -89,13 +81,13 @@ class Trim:
         self.sizes = sizes
         unit, switch = sizes["unit"], sizes["switch"]
         inverter_p, inverter_n = sizes["inverter_p"], sizes["inverter_n"]
-        self.array = _part("unit", lambda: Binary("pfet_g5v0d10v5", unit["w"], unit["l"], unit["unit_fingers"],
+        self.array = named_part("unit", lambda: Binary("pfet_g5v0d10v5", unit["w"], unit["l"], unit["unit_fingers"],
                                                   BITS, named=((OFFSET, offset),), rows=unit["rows"],
                                                   dummies=unit["dummies"]))
-        self.switch = _part("switch", lambda: Mos("pfet_g5v0d10v5", switch["w"], switch["l"], switch["fingers"]))
-        self.inverter_p = _part("inverter_p", lambda: Mos("pfet_g5v0d10v5", inverter_p["w"], inverter_p["l"],
+        self.switch = named_part("switch", lambda: Mos("pfet_g5v0d10v5", switch["w"], switch["l"], switch["fingers"]))
+        self.inverter_p = named_part("inverter_p", lambda: Mos("pfet_g5v0d10v5", inverter_p["w"], inverter_p["l"],
                                                           inverter_p["fingers"]))
-        self.inverter_n = _part("inverter_n", lambda: Mos("nfet_g5v0d10v5", inverter_n["w"], inverter_n["l"],
+        self.inverter_n = named_part("inverter_n", lambda: Mos("nfet_g5v0d10v5", inverter_n["w"], inverter_n["l"],
                                                           inverter_n["fingers"]))
         self._plan()
 

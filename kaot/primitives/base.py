@@ -6,6 +6,8 @@ import numpy as np
 from laygo2.object.physical import VirtualInstance
 from laygo2.object.template import UserDefinedTemplate
 
+from kaot.tech.rules import RuleError
+
 # the classic GDSII limit on structure names, which every reader accepts
 NAME_LIMIT = 32
 NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
@@ -115,3 +117,22 @@ def check_name(name):
         raise ValueError(f"cell name {name!r} must be 1 to {NAME_LIMIT} letters, digits and underscores, "
                          "starting with a letter")
     return name
+
+
+def named_part(part, make):
+    """make a primitive of a cell's part; its refusal names the bare parameter, so the message gains the part"""
+    try:
+        return make()
+    except RuleError as error:
+        raise RuleError(f"{part}.{error}") from None
+
+
+def cell_netlist(name, ports, instances, parts):
+    """a cell's subcircuit from (instance, part, nodes) rows, after one subcircuit of each distinct primitive"""
+    body = [f".subckt {name} {' '.join(ports)}"]
+    body += [f"{instance} {' '.join(nodes)} {parts[part].cellname}" for instance, part, nodes in instances]
+    body.append(f".ends {name}")
+    primitives = {}
+    for primitive in parts.values():
+        primitives.setdefault(primitive.cellname, primitive.spice())
+    return "".join(primitives.values()) + "\n".join(body) + "\n"
