@@ -112,7 +112,7 @@ fs 85       5229.0   3812.7   981.7    1326.1   2194.5  1352.5  2029.0  2235.5  
 tt 27       2562.6   1403.6   1076.5   1393.4   1616.8  1053.1  1487.5  1660.0  129.3   -606.9
 ==========  =======  =======  =======  =======  ======  ======  ======  ======  ======  ======
 
-The wiring slows the weak edges most, so every overlap but UP falling grows and the least is 201 ps. The rise skew lies between -65 ps and +352 ps, but the fall skew is -344 ps to -943 ps, because the UP fall delay stays near 1 ns while the DN fall delay grows to 1.1 ns to 2.4 ns. The same two commands with the weak pull-down of the nfet gates at 0.42 um, half its present width, gave a schematic skew of -152 ps to +206 ps but an extracted skew of down to -1399 ps for rising and -2546 ps for falling inputs, so the width was doubled. The weak device of each pair is shared by both of its gates, so the fall skew cannot be trimmed without moving the rise skew too. Note that the weak edges keep coupling gate charge into UPIN and DNIN, and so into VCTRL, for several nanoseconds after each input edge (22 uA to 26 uA through the on UP switch for about 5 ns after UP rises at tt -40 C on the extracted cell), which the pulse bench's q_ratio will include.
+The wiring slows the weak edges most, so every overlap but UP falling grows and the least is 201 ps. The rise skew lies between -65 ps and +352 ps, but the fall skew is -344 ps to -943 ps, because the UP fall delay stays near 1 ns while the DN fall delay grows to 1.1 ns to 2.4 ns. The same two commands with the weak pull-down of the nfet gates at 0.42 um, half its present width, gave a schematic skew of -152 ps to +206 ps but an extracted skew of down to -1399 ps for rising and -2546 ps for falling inputs, so the width was doubled. The weak device of each pair is shared by both of its gates, so the fall skew cannot be trimmed without moving the rise skew too. Note that the weak edges keep coupling gate charge into UPIN and DNIN, and so into VCTRL, for several nanoseconds after each input edge (22 uA to 26 uA through the on UP switch for about 5 ns after UP rises at tt -40 C on the extracted cell). These edges last longer than a 1 ns pulse, so the dummy switch stays on through such a pulse, and the cell as drawn fails the pulse_charge row of the specification.
 
 Layout
 ------
